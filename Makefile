@@ -1,0 +1,36 @@
+# dialtune build and runs
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := dialtune_buffer dialtune_driver dialtune_switch dialtune_bank dialtune_detector
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic test amp sweep clean
+
+all: netlists logic
+
+# SCHEMATICS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $(@F) $<
+	@test -s $@
+
+# LOGIC
+logic:
+
+# CHECKS
+test:
+	python3 -m pytest -q tests
+
+amp: all
+	signoff sim signoff/dialtune.toml amp --corner typical
+
+clean:
+	rm -rf build
