@@ -23,7 +23,13 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # LOGIC
-logic:
+LOGIC_RTL := rtl/dialtune_cal_cosim.sv rtl/dialtune_cal.sv
+
+logic: build/logic/dialtune_cal.vvp
+
+build/logic/dialtune_cal.vvp: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s dialtune_cal_cosim -o $@ $(LOGIC_RTL)
 
 # CHECKS
 test:

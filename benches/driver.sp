@@ -1,0 +1,37 @@
+* dialtune driver: conduction duty and final-stage edges
+
+.include spice/dialtune_load.spice
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvdrv vdrv 0 {vdrv}
+vvlog vlog 0 {vlog}
+
+* CARRIER
+vcarrier source 0 pulse(0 1.2 0 80p 80p 466.5p 1.0929n)
+rsource source rfin 50
+
+* POWER PATH AT MID CODE
+xbuffer rfin carrier vdrv 0 dialtune_buffer
+xdriver carrier gate strobe vdrv 0 dialtune_driver
+xswitch drain gate 0 dialtune_switch
+xbank drain vlog 0 0 0 0 vdrv vlog 0 dialtune_bank
+xload drain vdd rfout 0 dialtune_load
+rload rfout 0 50
+
+* detector strobe input stand-in until the detector is placed here
+xstrobe strobe 0 cap_cmim w=5u l=5u m=1
+
+* THRESHOLD SWEEP
+xthreshold dth gth 0 dialtune_switch
+vdth dth 0 0.1
+vgth gth 0 0
+
+.options method=gear reltol=1e-4
+.control
+dc vgth 0 1.5 5m
+write vth.raw v(gth) i(vdth)
+tran 2p 40n
+write driver.raw v(gate) v(strobe) v(vdrv) v(drain) v(rfout) i(vvdd) i(vvdrv) v(carrier) v(xdriver.n1) v(xdriver.n2) v(xdriver.n3) v(xbuffer.bias)
+.endc
+.end

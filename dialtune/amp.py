@@ -1,0 +1,86 @@
+import math
+import sys
+
+from . import measure
+from .bench import CYCLES, PERIOD, load, main, switch_threshold
+from .measure import MeasurementError
+
+LOAD_OHMS = 50.0
+CODE_BITS = 5
+TICK_CYCLES = 16
+
+VECTORS = ("time", "v(rfout)", "v(drain)", "v(gate)", "v(strobe)", "v(rst_n)", "v(done)",
+           "v(vdd)", "v(vdrv)", "v(vlog)", "i(vvdd)", "i(vvdrv)", "i(vvlog)",
+           "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
+
+
+def code(vectors, level):
+    value = 0
+    for bit in range(CODE_BITS):
+        if vectors[f"v(code{bit})"][-1] > level:
+            value |= 1 << bit
+    return value
+
+
+def calibration_cycles(time, reset, done, level):
+    releases = measure.crossings(time, reset, level, "rising")
+    if releases.size == 0:
+        raise MeasurementError("rst_n never rises")
+    release = releases[-1]
+    finishes = measure.crossings(time, done, level, "rising")
+    finishes = finishes[finishes > release]
+    if finishes.size == 0:
+        raise MeasurementError("done never rises after reset release")
+    return math.ceil((finishes[0] - release) / (TICK_CYCLES * PERIOD))
+
+
+def figures():
+    vectors = load("amp.raw", VECTORS)
+    threshold = switch_threshold()
+    time = vectors["time"]
+
+    # OUTPUT SPECTRUM
+    amplitudes = measure.harmonics(time, vectors["v(rfout)"], PERIOD, CYCLES, 3)
+    output = measure.load_power(amplitudes[1], LOAD_OHMS)
+
+    # SUPPLIES
+    drain = measure.supply_power(time, vectors["v(vdd)"], vectors["i(vvdd)"], PERIOD, CYCLES)
+    driver = measure.supply_power(time, vectors["v(vdrv)"], vectors["i(vvdrv)"], PERIOD, CYCLES)
+    logic = measure.supply_power(time, vectors["v(vlog)"], vectors["i(vvlog)"], PERIOD, CYCLES)
+    total = drain + driver + logic
+    if drain <= 0:
+        raise MeasurementError("drain supply delivers no power")
+
+    # SWITCH
+    _, turn_on = measure.turn_on_voltage(time, vectors["v(gate)"], vectors["v(drain)"],
+                                         threshold, PERIOD, CYCLES)
+    supply = measure.mean(time, vectors["v(vdd)"], PERIOD, CYCLES)
+    lead = measure.lead(time, vectors["v(gate)"], threshold, vectors["v(strobe)"], threshold,
+                        PERIOD, CYCLES)
+
+    # CALIBRATION
+    logic_level = 0.5 * measure.mean(time, vectors["v(vlog)"], PERIOD, CYCLES)
+
+    return {
+        "pout_dbm": measure.dbm(output),
+        "h2_dbc": measure.dbc(amplitudes[2], amplitudes[1]),
+        "h3_dbc": measure.dbc(amplitudes[3], amplitudes[1]),
+        "pdc_drain_mw": 1e3 * drain,
+        "pdc_driver_mw": 1e3 * driver,
+        "pdc_logic_mw": 1e3 * logic,
+        "pdc_total_mw": 1e3 * total,
+        "eff_pct": 100 * output / drain,
+        "overall_eff_pct": 100 * output / total,
+        "vds_peak_v": measure.peak(measure.window_values(time, vectors["v(drain)"], PERIOD, CYCLES)),
+        "vth_v": threshold,
+        "von_v": turn_on,
+        "von_ratio": abs(turn_on) / supply,
+        "strobe_lead_ps": 1e12 * lead,
+        "duty_pct": 100 * measure.duty(time, vectors["v(gate)"], threshold, PERIOD, CYCLES),
+        "code": code(vectors, logic_level),
+        "cal_cycles": calibration_cycles(time, vectors["v(rst_n)"], vectors["v(done)"], logic_level),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main(figures, "dialtune.amp"))

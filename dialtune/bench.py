@@ -1,0 +1,64 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from .measure import MeasurementError, constant_current_threshold
+from .raw import RawFileError, read_raw
+
+CARRIER_HZ = 915e6
+PERIOD = 1 / CARRIER_HZ
+CYCLES = 32
+
+# SWITCH THRESHOLD
+SWITCH_WIDTH = 1200e-6
+SWITCH_LENGTH = 0.45e-6
+CRITICAL_CURRENT_PER_SQUARE = 100e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def load(name, needed):
+    path = run_folder() / name
+    vectors = read_raw(path)
+    missing = [vector for vector in needed if vector not in vectors]
+    if missing:
+        raise MeasurementError(f"{path}: no vector {', '.join(missing)}")
+    return vectors
+
+
+def switch_threshold():
+    """Constant-current threshold of the switch from the vth.raw sweep."""
+    path = run_folder() / "vth.raw"
+    vectors = read_raw(path)
+    # ngspice names the swept source's value v(v-sweep) when the gate node is not written.
+    gate = vectors.get("v(gth)", vectors.get("v(v-sweep)"))
+    if gate is None:
+        raise MeasurementError(f"{path}: no vector v(gth) or v(v-sweep)")
+    if "i(vdth)" not in vectors:
+        raise MeasurementError(f"{path}: no vector i(vdth)")
+    critical = CRITICAL_CURRENT_PER_SQUARE * SWITCH_WIDTH / SWITCH_LENGTH
+    # Drain current flows out of the + terminal of vdth, so ngspice reports it negative.
+    return constant_current_threshold(gate, -vectors["i(vdth)"], critical)
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure, program):
+    try:
+        report(measure())
+    except (RawFileError, MeasurementError, OSError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    return 0

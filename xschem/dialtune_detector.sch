@@ -1,0 +1,730 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=drain}
+C {ipin.sym} -400 -380 0 0 {name=p2 lab=strobe}
+C {opin.sym} -400 -360 0 0 {name=p3 lab=clk}
+C {opin.sym} -400 -340 0 0 {name=p4 lab=decision}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=vdrv}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=vlog}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
+T {DIVIDER} -300 -600 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=drain}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=dtop1}
+T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=R2
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 230 0 1 {name=l3 lab=dtop1}
+C {lab_pin.sym} 0 290 0 1 {name=l4 lab=dtop2}
+T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 0 520 0 0 {name=R3
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 490 0 1 {name=l5 lab=dtop2}
+C {lab_pin.sym} 0 550 0 1 {name=l6 lab=tapd}
+T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=R4
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 750 0 1 {name=l7 lab=tapd}
+C {lab_pin.sym} 0 810 0 1 {name=l8 lab=vss}
+T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R5
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 400 30 0 1 {name=l10 lab=rtop1}
+T {replica unit, same source impedance on the reference} 340 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 400 260 0 0 {name=R6
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 230 0 1 {name=l11 lab=rtop1}
+C {lab_pin.sym} 400 290 0 1 {name=l12 lab=rtop2}
+T {replica unit, same source impedance on the reference} 340 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 400 520 0 0 {name=R7
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 490 0 1 {name=l13 lab=rtop2}
+C {lab_pin.sym} 400 550 0 1 {name=l14 lab=tapr}
+T {replica unit, same source impedance on the reference} 340 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/rhigh.sym} 400 780 0 0 {name=R8
+w=1u
+l=8u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 750 0 1 {name=l15 lab=tapr}
+C {lab_pin.sym} 400 810 0 1 {name=l16 lab=vss}
+T {replica unit, same source impedance on the reference} 340 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=drain}
+C {lab_pin.sym} 800 30 0 1 {name=l18 lab=tapd}
+T {top leg, about 0.1 pF on the drain} 740 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 800 260 0 0 {name=C2
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 230 0 1 {name=l19 lab=tapd}
+C {lab_pin.sym} 800 290 0 1 {name=l20 lab=vss}
+T {bottom leg unit} 740 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 800 520 0 0 {name=C3
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 490 0 1 {name=l21 lab=tapd}
+C {lab_pin.sym} 800 550 0 1 {name=l22 lab=vss}
+T {bottom leg unit} 740 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 800 780 0 0 {name=C4
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 750 0 1 {name=l23 lab=tapd}
+C {lab_pin.sym} 800 810 0 1 {name=l24 lab=vss}
+T {bottom trim: a unit less the hold load while tracking} 740 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 -30 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1200 30 0 1 {name=l26 lab=tapr}
+T {replica top leg} 1140 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=C6
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 230 0 1 {name=l27 lab=tapr}
+C {lab_pin.sym} 1200 290 0 1 {name=l28 lab=vss}
+T {replica bottom unit} 1140 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 520 0 0 {name=C7
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 490 0 1 {name=l29 lab=tapr}
+C {lab_pin.sym} 1200 550 0 1 {name=l30 lab=vss}
+T {replica bottom unit} 1140 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C8
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 750 0 1 {name=l31 lab=tapr}
+C {lab_pin.sym} 1200 810 0 1 {name=l32 lab=vss}
+T {replica bottom trim} 1140 705 0 0 0.16 0.16 {}
+T {TRACK AND HOLD} 1300 -600 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M1
+l=0.45u
+w=4u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+}
+C {lab_pin.sym} 1620 -30 0 1 {name=l33 lab=tapd}
+C {lab_pin.sym} 1620 30 0 1 {name=l34 lab=held}
+C {lab_pin.sym} 1580 0 0 0 {name=l35 lab=strobe}
+C {lab_pin.sym} 1620 0 0 1 {name=l36 lab=vss}
+T {hold switch: Ron times Chold near 20 ps at vdrv} 1540 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 260 0 0 {name=M2
+l=0.45u
+w=4u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+}
+C {lab_pin.sym} 1620 230 0 1 {name=l37 lab=tapr}
+C {lab_pin.sym} 1620 290 0 1 {name=l38 lab=holdr}
+C {lab_pin.sym} 1580 260 0 0 {name=l39 lab=strobe}
+C {lab_pin.sym} 1620 260 0 1 {name=l40 lab=vss}
+T {matches M1 so injection is common mode} 1540 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C9
+model=cap_cmim
+w=5.6u
+l=5.6u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 490 0 1 {name=l41 lab=held}
+C {lab_pin.sym} 1600 550 0 1 {name=l42 lab=vss}
+T {hold cap, about 3x the latch input} 1540 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C10
+model=cap_cmim
+w=5.6u
+l=5.6u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 750 0 1 {name=l43 lab=holdr}
+C {lab_pin.sym} 1600 810 0 1 {name=l44 lab=vss}
+T {reference hold cap} 1540 705 0 0 0.16 0.16 {}
+T {LATCH CLOCK ON VDRV} 1700 -600 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=M3
+l=0.45u
+w=6u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+}
+C {lab_pin.sym} 2020 -30 0 1 {name=l45 lab=vdrv}
+C {lab_pin.sym} 2020 30 0 1 {name=l46 lab=strobeb}
+C {lab_pin.sym} 1980 0 0 0 {name=l47 lab=strobe}
+C {lab_pin.sym} 2020 0 0 1 {name=l48 lab=vdrv}
+T {small first stage, light strobe load} 1940 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 260 0 0 {name=M4
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 2020 230 0 1 {name=l49 lab=strobeb}
+C {lab_pin.sym} 2020 290 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1980 260 0 0 {name=l51 lab=strobe}
+C {lab_pin.sym} 2020 260 0 1 {name=l52 lab=vss}
+T {} 1940 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 520 0 0 {name=M5
+l=0.45u
+w=8u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
+}
+C {lab_pin.sym} 2020 490 0 1 {name=l53 lab=vdrv}
+C {lab_pin.sym} 2020 550 0 1 {name=l54 lab=latchclk}
+C {lab_pin.sym} 1980 520 0 0 {name=l55 lab=strobeb}
+C {lab_pin.sym} 2020 520 0 1 {name=l56 lab=vdrv}
+T {drives tail and four reset gates} 1940 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 780 0 0 {name=M6
+l=0.45u
+w=4u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+}
+C {lab_pin.sym} 2020 750 0 1 {name=l57 lab=latchclk}
+C {lab_pin.sym} 2020 810 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 1980 780 0 0 {name=l59 lab=strobeb}
+C {lab_pin.sym} 2020 780 0 1 {name=l60 lab=vss}
+T {} 1940 705 0 0 0.16 0.16 {}
+T {STRONGARM ON VLOG} 2100 -600 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M7
+l=0.45u
+w=32u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.28p ad=6.08p ps=43.64u pd=35.04u
+}
+C {lab_pin.sym} 2420 -30 0 1 {name=l61 lab=vlog}
+C {lab_pin.sym} 2420 30 0 1 {name=l62 lab=tail}
+C {lab_pin.sym} 2380 0 0 0 {name=l63 lab=strobe}
+C {lab_pin.sym} 2420 0 0 1 {name=l64 lab=vlog}
+T {tail: hv, its gate swings to vdrv} 2340 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 260 0 0 {name=M8
+l=0.18u
+w=12u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.88p ad=2.28p ps=18.88u pd=14.28u
+}
+C {lab_pin.sym} 2420 230 0 1 {name=l65 lab=tail}
+C {lab_pin.sym} 2420 290 0 1 {name=l66 lab=legd}
+C {lab_pin.sym} 2380 260 0 0 {name=l67 lab=held}
+C {lab_pin.sym} 2420 260 0 1 {name=l68 lab=vlog}
+T {input: 2.16 um2 for about 3 mV sigma at the latch} 2340 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=M9
+l=0.18u
+w=12u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.88p ad=2.28p ps=18.88u pd=14.28u
+}
+C {lab_pin.sym} 2420 490 0 1 {name=l69 lab=tail}
+C {lab_pin.sym} 2420 550 0 1 {name=l70 lab=legr}
+C {lab_pin.sym} 2380 520 0 0 {name=l71 lab=holdr}
+C {lab_pin.sym} 2420 520 0 1 {name=l72 lab=vlog}
+T {input, reference side} 2340 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 780 0 0 {name=M10
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+}
+C {lab_pin.sym} 2420 750 0 1 {name=l73 lab=legd}
+C {lab_pin.sym} 2420 810 0 1 {name=l74 lab=outr}
+C {lab_pin.sym} 2380 780 0 0 {name=l75 lab=outd}
+C {lab_pin.sym} 2420 780 0 1 {name=l76 lab=vlog}
+T {cross-coupled PMOS} 2340 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=M11
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+}
+C {lab_pin.sym} 2420 1010 0 1 {name=l77 lab=legr}
+C {lab_pin.sym} 2420 1070 0 1 {name=l78 lab=outd}
+C {lab_pin.sym} 2380 1040 0 0 {name=l79 lab=outr}
+C {lab_pin.sym} 2420 1040 0 1 {name=l80 lab=vlog}
+T {} 2340 965 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=M12
+l=0.13u
+w=3u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
+}
+C {lab_pin.sym} 2820 -30 0 1 {name=l81 lab=outr}
+C {lab_pin.sym} 2820 30 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 2780 0 0 0 {name=l83 lab=outd}
+C {lab_pin.sym} 2820 0 0 1 {name=l84 lab=vss}
+T {cross-coupled NMOS} 2740 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 260 0 0 {name=M13
+l=0.13u
+w=3u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=0.57p ps=7.36u pd=3.76u
+}
+C {lab_pin.sym} 2820 230 0 1 {name=l85 lab=outd}
+C {lab_pin.sym} 2820 290 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 2780 260 0 0 {name=l87 lab=outr}
+C {lab_pin.sym} 2820 260 0 1 {name=l88 lab=vss}
+T {} 2740 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 520 0 0 {name=M14
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+}
+C {lab_pin.sym} 2820 490 0 1 {name=l89 lab=outr}
+C {lab_pin.sym} 2820 550 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 2780 520 0 0 {name=l91 lab=latchclk}
+C {lab_pin.sym} 2820 520 0 1 {name=l92 lab=vss}
+T {reset: hv, gate on vdrv} 2740 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 780 0 0 {name=M15
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+}
+C {lab_pin.sym} 2820 750 0 1 {name=l93 lab=outd}
+C {lab_pin.sym} 2820 810 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 2780 780 0 0 {name=l95 lab=latchclk}
+C {lab_pin.sym} 2820 780 0 1 {name=l96 lab=vss}
+T {} 2740 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=C11
+model=cap_cmim
+w=1.2u
+l=1.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 -30 0 1 {name=l97 lab=legd}
+C {lab_pin.sym} 3600 30 0 1 {name=l98 lab=vss}
+T {wire estimate, dropped once drawn} 3540 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 260 0 0 {name=C12
+model=cap_cmim
+w=1.2u
+l=1.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 230 0 1 {name=l99 lab=legr}
+C {lab_pin.sym} 3600 290 0 1 {name=l100 lab=vss}
+T {wire estimate, dropped once drawn} 3540 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 520 0 0 {name=C13
+model=cap_cmim
+w=1.2u
+l=1.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 490 0 1 {name=l101 lab=outd}
+C {lab_pin.sym} 3600 550 0 1 {name=l102 lab=vss}
+T {wire estimate, dropped once drawn} 3540 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 780 0 0 {name=C14
+model=cap_cmim
+w=1.2u
+l=1.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 750 0 1 {name=l103 lab=outr}
+C {lab_pin.sym} 3600 810 0 1 {name=l104 lab=vss}
+T {wire estimate, dropped once drawn} 3540 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1040 0 0 {name=C15
+model=cap_cmim
+w=1.2u
+l=1.2u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 1010 0 1 {name=l105 lab=tail}
+C {lab_pin.sym} 3600 1070 0 1 {name=l106 lab=vss}
+T {wire estimate, dropped once drawn} 3540 965 0 0 0.16 0.16 {}
+T {NOR SR LATCH AND OUTPUT} 3700 -600 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M18
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+}
+C {lab_pin.sym} 4020 -30 0 1 {name=l107 lab=vlog}
+C {lab_pin.sym} 4020 30 0 1 {name=l108 lab=norq1}
+C {lab_pin.sym} 3980 0 0 0 {name=l109 lab=outr}
+C {lab_pin.sym} 4020 0 0 1 {name=l110 lab=vlog}
+T {series PMOS, twice the NMOS} 3940 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 260 0 0 {name=M19
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+}
+C {lab_pin.sym} 4020 230 0 1 {name=l111 lab=norq1}
+C {lab_pin.sym} 4020 290 0 1 {name=l112 lab=q}
+C {lab_pin.sym} 3980 260 0 0 {name=l113 lab=qb}
+C {lab_pin.sym} 4020 260 0 1 {name=l114 lab=vlog}
+T {} 3940 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 520 0 0 {name=M20
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
+}
+C {lab_pin.sym} 4020 490 0 1 {name=l115 lab=q}
+C {lab_pin.sym} 4020 550 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 3980 520 0 0 {name=l117 lab=outr}
+C {lab_pin.sym} 4020 520 0 1 {name=l118 lab=vss}
+T {} 3940 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 780 0 0 {name=M21
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
+}
+C {lab_pin.sym} 4020 750 0 1 {name=l119 lab=q}
+C {lab_pin.sym} 4020 810 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 3980 780 0 0 {name=l121 lab=qb}
+C {lab_pin.sym} 4020 780 0 1 {name=l122 lab=vss}
+T {} 3940 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=M22
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+}
+C {lab_pin.sym} 4420 -30 0 1 {name=l123 lab=vlog}
+C {lab_pin.sym} 4420 30 0 1 {name=l124 lab=norqb1}
+C {lab_pin.sym} 4380 0 0 0 {name=l125 lab=outd}
+C {lab_pin.sym} 4420 0 0 1 {name=l126 lab=vlog}
+T {} 4340 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 260 0 0 {name=M23
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+}
+C {lab_pin.sym} 4420 230 0 1 {name=l127 lab=norqb1}
+C {lab_pin.sym} 4420 290 0 1 {name=l128 lab=qb}
+C {lab_pin.sym} 4380 260 0 0 {name=l129 lab=q}
+C {lab_pin.sym} 4420 260 0 1 {name=l130 lab=vlog}
+T {} 4340 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 520 0 0 {name=M24
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
+}
+C {lab_pin.sym} 4420 490 0 1 {name=l131 lab=qb}
+C {lab_pin.sym} 4420 550 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 4380 520 0 0 {name=l133 lab=outd}
+C {lab_pin.sym} 4420 520 0 1 {name=l134 lab=vss}
+T {} 4340 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 780 0 0 {name=M25
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
+}
+C {lab_pin.sym} 4420 750 0 1 {name=l135 lab=qb}
+C {lab_pin.sym} 4420 810 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 4380 780 0 0 {name=l137 lab=q}
+C {lab_pin.sym} 4420 780 0 1 {name=l138 lab=vss}
+T {} 4340 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=M26
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 4820 -30 0 1 {name=l139 lab=vlog}
+C {lab_pin.sym} 4820 30 0 1 {name=l140 lab=decision}
+C {lab_pin.sym} 4780 0 0 0 {name=l141 lab=qb}
+C {lab_pin.sym} 4820 0 0 1 {name=l142 lab=vlog}
+T {output buffer for the synchroniser} 4740 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 260 0 0 {name=M27
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {lab_pin.sym} 4820 230 0 1 {name=l143 lab=decision}
+C {lab_pin.sym} 4820 290 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 4780 260 0 0 {name=l145 lab=qb}
+C {lab_pin.sym} 4820 260 0 1 {name=l146 lab=vss}
+T {} 4740 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 520 0 0 {name=M28
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 4820 490 0 1 {name=l147 lab=vlog}
+C {lab_pin.sym} 4820 550 0 1 {name=l148 lab=qdummy}
+C {lab_pin.sym} 4780 520 0 0 {name=l149 lab=q}
+C {lab_pin.sym} 4820 520 0 1 {name=l150 lab=vlog}
+T {dummy: keeps q and qb loaded alike} 4740 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 780 0 0 {name=M29
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {lab_pin.sym} 4820 750 0 1 {name=l151 lab=qdummy}
+C {lab_pin.sym} 4820 810 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 4780 780 0 0 {name=l153 lab=q}
+C {lab_pin.sym} 4820 780 0 1 {name=l154 lab=vss}
+T {} 4740 705 0 0 0.16 0.16 {}
+T {CLK AT VLOG} 5300 -600 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5200 0 0 0 {name=M30
+l=0.45u
+w=8u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.36u pd=8.76u
+}
+C {lab_pin.sym} 5220 -30 0 1 {name=l155 lab=vlog}
+C {lab_pin.sym} 5220 30 0 1 {name=l156 lab=clkb}
+C {lab_pin.sym} 5180 0 0 0 {name=l157 lab=strobe}
+C {lab_pin.sym} 5220 0 0 1 {name=l158 lab=vlog}
+T {hv: gate sees vdrv, held off above vlog} 5140 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 260 0 0 {name=M31
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 5220 230 0 1 {name=l159 lab=clkb}
+C {lab_pin.sym} 5220 290 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 5180 260 0 0 {name=l161 lab=strobe}
+C {lab_pin.sym} 5220 260 0 1 {name=l162 lab=vss}
+T {} 5140 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 520 0 0 {name=M32
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+C {lab_pin.sym} 5220 490 0 1 {name=l163 lab=vlog}
+C {lab_pin.sym} 5220 550 0 1 {name=l164 lab=clk}
+C {lab_pin.sym} 5180 520 0 0 {name=l165 lab=clkb}
+C {lab_pin.sym} 5220 520 0 1 {name=l166 lab=vlog}
+T {drives the logic's clock tree} 5140 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 780 0 0 {name=M33
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 5220 750 0 1 {name=l167 lab=clk}
+C {lab_pin.sym} 5220 810 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 5180 780 0 0 {name=l169 lab=clkb}
+C {lab_pin.sym} 5220 780 0 1 {name=l170 lab=vss}
+T {} 5140 705 0 0 0.16 0.16 {}
