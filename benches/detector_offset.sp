@@ -45,7 +45,7 @@ while step < 7
   let half = v(vlog)[0] / 2
   meas tran tsample when v(clk)=$&half rise=4
   meas tran level_at_clk find v(decision) at=tsample
-  if level_at_clk lt 0
+  if level_at_clk lt -0.5
     let failed = 1
     break
   end

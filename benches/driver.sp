@@ -27,7 +27,7 @@ xthreshold dth gth 0 dialtune_switch
 vdth dth 0 0.1
 vgth gth 0 0
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 dc vgth 0 1.5 5m
 write vth.raw v(gth) i(vdth)

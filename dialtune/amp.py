@@ -9,7 +9,7 @@ LOAD_OHMS = 50.0
 CODE_BITS = 5
 TICK_CYCLES = 16
 
-VECTORS = ("time", "v(rfout)", "v(drain)", "v(gate)", "v(strobe)", "v(rst_n)", "v(done)",
+VECTORS = ("time", "v(rfout)", "v(xdut.drain)", "v(xdut.gate)", "v(xdut.strobe)", "v(rst_n)", "v(done)",
            "v(vdd)", "v(vdrv)", "v(vlog)", "i(vvdd)", "i(vvdrv)", "i(vvlog)",
            "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 
@@ -52,10 +52,10 @@ def figures():
         raise MeasurementError("drain supply delivers no power")
 
     # SWITCH
-    _, turn_on = measure.turn_on_voltage(time, vectors["v(gate)"], vectors["v(drain)"],
+    _, turn_on = measure.turn_on_voltage(time, vectors["v(xdut.gate)"], vectors["v(xdut.drain)"],
                                          threshold, PERIOD, CYCLES)
     supply = measure.mean(time, vectors["v(vdd)"], PERIOD, CYCLES)
-    lead = measure.lead(time, vectors["v(gate)"], threshold, vectors["v(strobe)"], threshold,
+    lead = measure.lead(time, vectors["v(xdut.gate)"], threshold, vectors["v(xdut.strobe)"], threshold,
                         PERIOD, CYCLES)
 
     # CALIBRATION
@@ -71,12 +71,12 @@ def figures():
         "pdc_total_mw": 1e3 * total,
         "eff_pct": 100 * output / drain,
         "overall_eff_pct": 100 * output / total,
-        "vds_peak_v": measure.peak(measure.window_values(time, vectors["v(drain)"], PERIOD, CYCLES)),
+        "vds_peak_v": measure.peak(measure.window_values(time, vectors["v(xdut.drain)"], PERIOD, CYCLES)),
         "vth_v": threshold,
         "von_v": turn_on,
         "von_ratio": abs(turn_on) / supply,
         "strobe_lead_ps": 1e12 * lead,
-        "duty_pct": 100 * measure.duty(time, vectors["v(gate)"], threshold, PERIOD, CYCLES),
+        "duty_pct": 100 * measure.duty(time, vectors["v(xdut.gate)"], threshold, PERIOD, CYCLES),
         "code": code(vectors, logic_level),
         "cal_cycles": calibration_cycles(time, vectors["v(rst_n)"], vectors["v(done)"], logic_level),
     }

@@ -37,9 +37,9 @@ def amp_vectors():
     vectors = {
         "time": time,
         "v(rfout)": 0.6 * np.sin(phase) + 0.0006 * np.sin(2 * phase) + 0.006 * np.sin(3 * phase),
-        "v(drain)": 0.05 + 1.5 * np.sin(np.pi * (time - TURN_ON) / PERIOD) ** 2,
-        "v(gate)": sample(time, gate_corners),
-        "v(strobe)": 2.0 - sample(time, strobe_corners),
+        "v(xdut.drain)": 0.05 + 1.5 * np.sin(np.pi * (time - TURN_ON) / PERIOD) ** 2,
+        "v(xdut.gate)": sample(time, gate_corners),
+        "v(xdut.strobe)": 2.0 - sample(time, strobe_corners),
         "v(rst_n)": np.interp(time, [1e-9, 1.1e-9], [0.0, 1.2]),
         "v(done)": np.interp(time, [DONE_RISE - 50e-12, DONE_RISE + 50e-12], [0.0, 1.2]),
         "v(vdd)": 0.8 * ones,

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Cc 1 pF: passes the carrier with 90% of its swing into the inverter input} -200 -200 0 0 0.2 0.2 {}
-T {Rf about 10 kohm with Cc: 10 ns bias time constant, settled before the first decision} 200 -200 0 0 0.2 0.2 {}
-T {inverter 8/4 um: self-biases near vdrv/2 and drives the driver input stage in 40 ps} 0 160 0 0 0.2 0.2 {}
+T {Rf about 10 kohm: bias settles within 23 ns of the vdrv ramp, loop phase margin above 70 deg} 200 -200 0 0 0.2 0.2 {}
+T {inverter 12/5 um: self-biases near vdrv/2, output duty set for the driver's conduction duty} 0 160 0 0 0.2 0.2 {}
 T {wire estimate: 4 fF on the output} 400 160 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -280 0 0 {name=p2 lab=out}
@@ -39,8 +39,11 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.56p ad=4.56p ps=24.76u pd=24.76u
-as=3.04p ad=3.04p ps=16.76u pd=16.76u
+as=4.56p
+ad=4.56p
+ps=24.76u
+pd=24.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1
 l=0.45u
@@ -49,8 +52,11 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=1.9p ad=1.9p ps=10.76u pd=10.76u
-as=1.52p ad=1.52p ps=8.76u pd=8.76u
+as=1.9p
+ad=1.9p
+ps=10.76u
+pd=10.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} -20 -40 0 0 {name=l5 lab=bias}
 C {lab_pin.sym} -20 80 0 0 {name=l6 lab=bias}

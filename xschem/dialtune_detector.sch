@@ -140,8 +140,8 @@ C {lab_pin.sym} 800 550 0 1 {name=l22 lab=vss}
 T {bottom leg unit} 740 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 800 780 0 0 {name=C4
 model=cap_cmim
-w=5u
-l=5u
+w=2.9u
+l=2.9u
 m=1
 spiceprefix=X
 }
@@ -180,8 +180,8 @@ C {lab_pin.sym} 1200 550 0 1 {name=l30 lab=vss}
 T {replica bottom unit} 1140 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C8
 model=cap_cmim
-w=5u
-l=5u
+w=2.9u
+l=2.9u
 m=1
 spiceprefix=X
 }
@@ -436,6 +436,36 @@ C {lab_pin.sym} 2820 810 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 2780 780 0 0 {name=l95 lab=latchclk}
 C {lab_pin.sym} 2820 780 0 1 {name=l96 lab=vss}
 T {} 2740 705 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 520 0 0 {name=M16
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+}
+C {lab_pin.sym} 3220 490 0 1 {name=l97 lab=legd}
+C {lab_pin.sym} 3220 550 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 3180 520 0 0 {name=l99 lab=latchclk}
+C {lab_pin.sym} 3220 520 0 1 {name=l100 lab=vss}
+T {clears the legs so every cycle starts alike} 3140 445 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 780 0 0 {name=M17
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+}
+C {lab_pin.sym} 3220 750 0 1 {name=l101 lab=legr}
+C {lab_pin.sym} 3220 810 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 3180 780 0 0 {name=l103 lab=latchclk}
+C {lab_pin.sym} 3220 780 0 1 {name=l104 lab=vss}
+T {} 3140 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=C11
 model=cap_cmim
 w=1.2u
@@ -443,8 +473,8 @@ l=1.2u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 -30 0 1 {name=l97 lab=legd}
-C {lab_pin.sym} 3600 30 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 3600 -30 0 1 {name=l105 lab=legd}
+C {lab_pin.sym} 3600 30 0 1 {name=l106 lab=vss}
 T {wire estimate, dropped once drawn} 3540 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 260 0 0 {name=C12
 model=cap_cmim
@@ -453,8 +483,8 @@ l=1.2u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 230 0 1 {name=l99 lab=legr}
-C {lab_pin.sym} 3600 290 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 3600 230 0 1 {name=l107 lab=legr}
+C {lab_pin.sym} 3600 290 0 1 {name=l108 lab=vss}
 T {wire estimate, dropped once drawn} 3540 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 520 0 0 {name=C13
 model=cap_cmim
@@ -463,8 +493,8 @@ l=1.2u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 490 0 1 {name=l101 lab=outd}
-C {lab_pin.sym} 3600 550 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 3600 490 0 1 {name=l109 lab=outd}
+C {lab_pin.sym} 3600 550 0 1 {name=l110 lab=vss}
 T {wire estimate, dropped once drawn} 3540 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 780 0 0 {name=C14
 model=cap_cmim
@@ -473,8 +503,8 @@ l=1.2u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 750 0 1 {name=l103 lab=outr}
-C {lab_pin.sym} 3600 810 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 3600 750 0 1 {name=l111 lab=outr}
+C {lab_pin.sym} 3600 810 0 1 {name=l112 lab=vss}
 T {wire estimate, dropped once drawn} 3540 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 1040 0 0 {name=C15
 model=cap_cmim
@@ -483,8 +513,8 @@ l=1.2u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 1010 0 1 {name=l105 lab=tail}
-C {lab_pin.sym} 3600 1070 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 3600 1010 0 1 {name=l113 lab=tail}
+C {lab_pin.sym} 3600 1070 0 1 {name=l114 lab=vss}
 T {wire estimate, dropped once drawn} 3540 965 0 0 0.16 0.16 {}
 T {NOR SR LATCH AND OUTPUT} 3700 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M18
@@ -497,10 +527,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-C {lab_pin.sym} 4020 -30 0 1 {name=l107 lab=vlog}
-C {lab_pin.sym} 4020 30 0 1 {name=l108 lab=norq1}
-C {lab_pin.sym} 3980 0 0 0 {name=l109 lab=outr}
-C {lab_pin.sym} 4020 0 0 1 {name=l110 lab=vlog}
+C {lab_pin.sym} 4020 -30 0 1 {name=l115 lab=vlog}
+C {lab_pin.sym} 4020 30 0 1 {name=l116 lab=norq1}
+C {lab_pin.sym} 3980 0 0 0 {name=l117 lab=outr}
+C {lab_pin.sym} 4020 0 0 1 {name=l118 lab=vlog}
 T {series PMOS, twice the NMOS} 3940 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 260 0 0 {name=M19
 l=0.13u
@@ -512,10 +542,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-C {lab_pin.sym} 4020 230 0 1 {name=l111 lab=norq1}
-C {lab_pin.sym} 4020 290 0 1 {name=l112 lab=q}
-C {lab_pin.sym} 3980 260 0 0 {name=l113 lab=qb}
-C {lab_pin.sym} 4020 260 0 1 {name=l114 lab=vlog}
+C {lab_pin.sym} 4020 230 0 1 {name=l119 lab=norq1}
+C {lab_pin.sym} 4020 290 0 1 {name=l120 lab=q}
+C {lab_pin.sym} 3980 260 0 0 {name=l121 lab=qb}
+C {lab_pin.sym} 4020 260 0 1 {name=l122 lab=vlog}
 T {} 3940 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 520 0 0 {name=M20
 l=0.13u
@@ -527,10 +557,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 }
-C {lab_pin.sym} 4020 490 0 1 {name=l115 lab=q}
-C {lab_pin.sym} 4020 550 0 1 {name=l116 lab=vss}
-C {lab_pin.sym} 3980 520 0 0 {name=l117 lab=outr}
-C {lab_pin.sym} 4020 520 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 4020 490 0 1 {name=l123 lab=q}
+C {lab_pin.sym} 4020 550 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 3980 520 0 0 {name=l125 lab=outr}
+C {lab_pin.sym} 4020 520 0 1 {name=l126 lab=vss}
 T {} 3940 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 780 0 0 {name=M21
 l=0.13u
@@ -542,10 +572,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 }
-C {lab_pin.sym} 4020 750 0 1 {name=l119 lab=q}
-C {lab_pin.sym} 4020 810 0 1 {name=l120 lab=vss}
-C {lab_pin.sym} 3980 780 0 0 {name=l121 lab=qb}
-C {lab_pin.sym} 4020 780 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 4020 750 0 1 {name=l127 lab=q}
+C {lab_pin.sym} 4020 810 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 3980 780 0 0 {name=l129 lab=qb}
+C {lab_pin.sym} 4020 780 0 1 {name=l130 lab=vss}
 T {} 3940 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=M22
 l=0.13u
@@ -557,10 +587,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-C {lab_pin.sym} 4420 -30 0 1 {name=l123 lab=vlog}
-C {lab_pin.sym} 4420 30 0 1 {name=l124 lab=norqb1}
-C {lab_pin.sym} 4380 0 0 0 {name=l125 lab=outd}
-C {lab_pin.sym} 4420 0 0 1 {name=l126 lab=vlog}
+C {lab_pin.sym} 4420 -30 0 1 {name=l131 lab=vlog}
+C {lab_pin.sym} 4420 30 0 1 {name=l132 lab=norqb1}
+C {lab_pin.sym} 4380 0 0 0 {name=l133 lab=outd}
+C {lab_pin.sym} 4420 0 0 1 {name=l134 lab=vlog}
 T {} 4340 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 260 0 0 {name=M23
 l=0.13u
@@ -572,10 +602,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-C {lab_pin.sym} 4420 230 0 1 {name=l127 lab=norqb1}
-C {lab_pin.sym} 4420 290 0 1 {name=l128 lab=qb}
-C {lab_pin.sym} 4380 260 0 0 {name=l129 lab=q}
-C {lab_pin.sym} 4420 260 0 1 {name=l130 lab=vlog}
+C {lab_pin.sym} 4420 230 0 1 {name=l135 lab=norqb1}
+C {lab_pin.sym} 4420 290 0 1 {name=l136 lab=qb}
+C {lab_pin.sym} 4380 260 0 0 {name=l137 lab=q}
+C {lab_pin.sym} 4420 260 0 1 {name=l138 lab=vlog}
 T {} 4340 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 520 0 0 {name=M24
 l=0.13u
@@ -587,10 +617,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 }
-C {lab_pin.sym} 4420 490 0 1 {name=l131 lab=qb}
-C {lab_pin.sym} 4420 550 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 4380 520 0 0 {name=l133 lab=outd}
-C {lab_pin.sym} 4420 520 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 4420 490 0 1 {name=l139 lab=qb}
+C {lab_pin.sym} 4420 550 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 4380 520 0 0 {name=l141 lab=outd}
+C {lab_pin.sym} 4420 520 0 1 {name=l142 lab=vss}
 T {} 4340 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 780 0 0 {name=M25
 l=0.13u
@@ -602,10 +632,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 }
-C {lab_pin.sym} 4420 750 0 1 {name=l135 lab=qb}
-C {lab_pin.sym} 4420 810 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 4380 780 0 0 {name=l137 lab=q}
-C {lab_pin.sym} 4420 780 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 4420 750 0 1 {name=l143 lab=qb}
+C {lab_pin.sym} 4420 810 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 4380 780 0 0 {name=l145 lab=q}
+C {lab_pin.sym} 4420 780 0 1 {name=l146 lab=vss}
 T {} 4340 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=M26
 l=0.13u
@@ -617,10 +647,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {lab_pin.sym} 4820 -30 0 1 {name=l139 lab=vlog}
-C {lab_pin.sym} 4820 30 0 1 {name=l140 lab=decision}
-C {lab_pin.sym} 4780 0 0 0 {name=l141 lab=qb}
-C {lab_pin.sym} 4820 0 0 1 {name=l142 lab=vlog}
+C {lab_pin.sym} 4820 -30 0 1 {name=l147 lab=vlog}
+C {lab_pin.sym} 4820 30 0 1 {name=l148 lab=decision}
+C {lab_pin.sym} 4780 0 0 0 {name=l149 lab=qb}
+C {lab_pin.sym} 4820 0 0 1 {name=l150 lab=vlog}
 T {output buffer for the synchroniser} 4740 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 260 0 0 {name=M27
 l=0.13u
@@ -632,10 +662,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 }
-C {lab_pin.sym} 4820 230 0 1 {name=l143 lab=decision}
-C {lab_pin.sym} 4820 290 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 4780 260 0 0 {name=l145 lab=qb}
-C {lab_pin.sym} 4820 260 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 4820 230 0 1 {name=l151 lab=decision}
+C {lab_pin.sym} 4820 290 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 4780 260 0 0 {name=l153 lab=qb}
+C {lab_pin.sym} 4820 260 0 1 {name=l154 lab=vss}
 T {} 4740 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 520 0 0 {name=M28
 l=0.13u
@@ -647,10 +677,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {lab_pin.sym} 4820 490 0 1 {name=l147 lab=vlog}
-C {lab_pin.sym} 4820 550 0 1 {name=l148 lab=qdummy}
-C {lab_pin.sym} 4780 520 0 0 {name=l149 lab=q}
-C {lab_pin.sym} 4820 520 0 1 {name=l150 lab=vlog}
+C {lab_pin.sym} 4820 490 0 1 {name=l155 lab=vlog}
+C {lab_pin.sym} 4820 550 0 1 {name=l156 lab=qdummy}
+C {lab_pin.sym} 4780 520 0 0 {name=l157 lab=q}
+C {lab_pin.sym} 4820 520 0 1 {name=l158 lab=vlog}
 T {dummy: keeps q and qb loaded alike} 4740 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 780 0 0 {name=M29
 l=0.13u
@@ -662,10 +692,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 }
-C {lab_pin.sym} 4820 750 0 1 {name=l151 lab=qdummy}
-C {lab_pin.sym} 4820 810 0 1 {name=l152 lab=vss}
-C {lab_pin.sym} 4780 780 0 0 {name=l153 lab=q}
-C {lab_pin.sym} 4820 780 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 4820 750 0 1 {name=l159 lab=qdummy}
+C {lab_pin.sym} 4820 810 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 4780 780 0 0 {name=l161 lab=q}
+C {lab_pin.sym} 4820 780 0 1 {name=l162 lab=vss}
 T {} 4740 705 0 0 0.16 0.16 {}
 T {CLK AT VLOG} 5300 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5200 0 0 0 {name=M30
@@ -678,10 +708,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 }
-C {lab_pin.sym} 5220 -30 0 1 {name=l155 lab=vlog}
-C {lab_pin.sym} 5220 30 0 1 {name=l156 lab=clkb}
-C {lab_pin.sym} 5180 0 0 0 {name=l157 lab=strobe}
-C {lab_pin.sym} 5220 0 0 1 {name=l158 lab=vlog}
+C {lab_pin.sym} 5220 -30 0 1 {name=l163 lab=vlog}
+C {lab_pin.sym} 5220 30 0 1 {name=l164 lab=clkb}
+C {lab_pin.sym} 5180 0 0 0 {name=l165 lab=strobe}
+C {lab_pin.sym} 5220 0 0 1 {name=l166 lab=vlog}
 T {hv: gate sees vdrv, held off above vlog} 5140 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5200 260 0 0 {name=M31
 l=0.45u
@@ -693,10 +723,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {lab_pin.sym} 5220 230 0 1 {name=l159 lab=clkb}
-C {lab_pin.sym} 5220 290 0 1 {name=l160 lab=vss}
-C {lab_pin.sym} 5180 260 0 0 {name=l161 lab=strobe}
-C {lab_pin.sym} 5220 260 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 5220 230 0 1 {name=l167 lab=clkb}
+C {lab_pin.sym} 5220 290 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 5180 260 0 0 {name=l169 lab=strobe}
+C {lab_pin.sym} 5220 260 0 1 {name=l170 lab=vss}
 T {} 5140 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 520 0 0 {name=M32
 l=0.13u
@@ -708,10 +738,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 5220 490 0 1 {name=l163 lab=vlog}
-C {lab_pin.sym} 5220 550 0 1 {name=l164 lab=clk}
-C {lab_pin.sym} 5180 520 0 0 {name=l165 lab=clkb}
-C {lab_pin.sym} 5220 520 0 1 {name=l166 lab=vlog}
+C {lab_pin.sym} 5220 490 0 1 {name=l171 lab=vlog}
+C {lab_pin.sym} 5220 550 0 1 {name=l172 lab=clk}
+C {lab_pin.sym} 5180 520 0 0 {name=l173 lab=clkb}
+C {lab_pin.sym} 5220 520 0 1 {name=l174 lab=vlog}
 T {drives the logic's clock tree} 5140 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 780 0 0 {name=M33
 l=0.13u
@@ -723,8 +753,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {lab_pin.sym} 5220 750 0 1 {name=l167 lab=clk}
-C {lab_pin.sym} 5220 810 0 1 {name=l168 lab=vss}
-C {lab_pin.sym} 5180 780 0 0 {name=l169 lab=clkb}
-C {lab_pin.sym} 5220 780 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 5220 750 0 1 {name=l175 lab=clk}
+C {lab_pin.sym} 5220 810 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 5180 780 0 0 {name=l177 lab=clkb}
+C {lab_pin.sym} 5220 780 0 1 {name=l178 lab=vss}
 T {} 5140 705 0 0 0.16 0.16 {}

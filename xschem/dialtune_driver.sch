@@ -22,8 +22,8 @@ ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=9.12p ad=4.56p ps=49.52u pd=24.76u
-as=2.28p ad=2.28p ps=12.76u pd=12.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.12p ad=4.56p ps=49.52u pd=24.76u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN1
 l=0.45u
@@ -32,8 +32,8 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=3.8p ad=3.8p ps=20.76u pd=20.76u
-as=1.14p ad=1.14p ps=6.76u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.8p ad=3.8p ps=20.76u pd=20.76u
 }
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=in}
@@ -50,8 +50,8 @@ ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=25.65p ad=17.1p ps=137.28u pd=91.52u
-as=9.12p ad=4.56p ps=49.52u pd=24.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=25.65p ad=17.1p ps=137.28u pd=91.52u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=MN2
 l=0.45u
@@ -60,8 +60,8 @@ ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=11.4p ad=5.7p ps=61.52u pd=30.76u
-as=4.56p ad=2.28p ps=25.52u pd=12.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=11.4p ad=5.7p ps=61.52u pd=30.76u
 }
 C {lab_pin.sym} 180 -60 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 180 60 0 0 {name=l12 lab=n1}
@@ -78,8 +78,8 @@ ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=49.875p ad=39.9p ps=266.3u pd=213.04u
-as=28.5p ad=19p ps=152.28u pd=101.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=49.875p ad=39.9p ps=266.3u pd=213.04u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MN3
 l=0.45u
@@ -88,8 +88,8 @@ ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=28.5p ad=19p ps=152.28u pd=101.52u
-as=19p ad=9.5p ps=101.52u pd=50.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=28.5p ad=19p ps=152.28u pd=101.52u
 }
 C {lab_pin.sym} 380 -60 0 0 {name=l21 lab=n2}
 C {lab_pin.sym} 380 60 0 0 {name=l22 lab=n2}
@@ -106,8 +106,8 @@ ng=26
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=133p ad=123.5p ps=710.64u pd=659.88u
-as=85.5p ad=76p ps=456.84u pd=406.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=133p ad=123.5p ps=710.64u pd=659.88u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MN4
 l=0.45u
@@ -116,8 +116,8 @@ ng=14
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=60.8p ad=53.2p ps=326.08u pd=285.32u
-as=47.5p ad=38p ps=253.8u pd=203.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=60.8p ad=53.2p ps=326.08u pd=285.32u
 }
 C {lab_pin.sym} 580 -60 0 0 {name=l31 lab=n3}
 C {lab_pin.sym} 580 60 0 0 {name=l32 lab=n3}
@@ -134,8 +134,8 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=9.88p ad=9.88p ps=52.76u pd=52.76u
-as=4.56p ad=4.56p ps=24.76u pd=24.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.88p ad=9.88p ps=52.76u pd=52.76u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 460 0 0 {name=MN5
 l=0.45u
@@ -144,8 +144,8 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=4.18p ad=4.18p ps=22.76u pd=22.76u
-as=2.28p ad=2.28p ps=12.76u pd=12.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.18p ad=4.18p ps=22.76u pd=22.76u
 }
 C {lab_pin.sym} 580 340 0 0 {name=l41 lab=n2}
 C {lab_pin.sym} 580 460 0 0 {name=l42 lab=n2}

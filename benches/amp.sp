@@ -1,0 +1,38 @@
+* dialtune calibrated amplifier
+
+.include spice/dialtune.spice
+.include spice/dialtune_load.spice
+.include benches/cal_logic.inc
+
+* SUPPLIES
+* All three rails ramp in 10 ns, and reset is released at the end of the ramp.
+vvdd vdd 0 pwl(0 0 10n {vdd})
+vvdrv vdrv 0 pwl(0 0 10n {vdrv})
+vvlog vlog 0 pwl(0 0 10n {vlog})
+vreset rst_n 0 pwl(0 0 10n 0 10.05n {vlog})
+
+* CARRIER AND LOAD
+vcarrier source 0 pulse(0 1.2 0 80p 80p 466.5p 1.0929n)
+rsource source rfin 50
+rload rfout 0 50
+
+* AMPLIFIER AND CALIBRATION
+xdut rfin rfout vdd vdrv vlog 0 clk decision code4 code3 code2 code1 code0 dialtune
+xcal clk rst_n decision code4 code3 code2 code1 code0 done vlog 0 dialtune_cal_logic
+
+* SWITCH THRESHOLD
+* A second switch, swept at 0.1 V drain, gives the gate voltage at 100 nA per square.
+xthreshold dth gth 0 dialtune_switch
+vdth dth 0 0.1
+vgth gth 0 0
+
+.options method=gear
+.control
+dc vgth 0 1.5 5m
+write vth.raw v(gth) i(vdth)
+save v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 10p 240n
+
+write amp.raw v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end
