@@ -36,7 +36,10 @@ test:
 	python3 -m pytest -q tests
 
 amp: all
-	signoff sim signoff/dialtune.toml amp --corner typical
+	signoff sim signoff/dialtune.toml amp --corner typical --samples 0 --at vdd=0.8
+
+sweep: all
+	signoff sim benches/code_sweep.toml code_sweep --corner typical --samples 0
 
 clean:
 	rm -rf build

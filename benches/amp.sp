@@ -21,18 +21,19 @@ xdut rfin rfout vdd vdrv vlog 0 clk decision code4 code3 code2 code1 code0 dialt
 xcal clk rst_n decision code4 code3 code2 code1 code0 done vlog 0 dialtune_cal_logic
 
 * SWITCH THRESHOLD
-* A second switch, swept at 0.1 V drain, gives the gate voltage at 100 nA per square.
+* A second switch at 0.1 V drain gives the gate voltage at 100 nA per square. Its gate ramps
+* slowly through the same transient, because the co-simulated logic can't be run by a second
+* analysis in the same deck.
 xthreshold dth gth 0 dialtune_switch
 vdth dth 0 0.1
-vgth gth 0 0
+vgth gth 0 pwl(0 0 240n 1.5)
 
 .options method=gear
 .control
-dc vgth 0 1.5 5m
-write vth.raw v(gth) i(vdth)
-save v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0) v(gth) i(vdth)
 tran 10p 240n
 
 write amp.raw v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0)
+write vth.raw v(gth) i(vdth)
 .endc
 .end

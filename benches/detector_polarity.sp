@@ -10,8 +10,8 @@ vlog vlog 0 {vlog}
 * STROBE REPLICA
 vcarrier carrier 0 pulse(0 {vdrv} 0.2n 80p 80p {period/2-80p} {period})
 rcarrier carrier strobein 50
-xstrp strobe strobein vdrv vdrv sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xstrn strobe strobein 0 0 sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xstrp strobe strobein vdrv vdrv sg13_hv_pmos w=24u l=0.45u ng=6 as=4.08p ad=3.42p ps=36.76u pd=24.28u
+xstrn strobe strobein 0 0 sg13_hv_nmos w=10u l=0.45u ng=4 as=2.4p ad=1.9p ps=20.2u pd=11.52u
 
 * DRAIN
 vdrain drainsrc 0 {vdrain}

@@ -19,8 +19,7 @@ xbank drain vlog 0 0 0 0 vdrv vlog 0 dialtune_bank
 xload drain vdd rfout 0 dialtune_load
 rload rfout 0 50
 
-* detector strobe input stand-in until the detector is placed here
-xstrobe strobe 0 cap_cmim w=5u l=5u m=1
+xdetector drain strobe clk decision vdrv vlog 0 dialtune_detector
 
 * THRESHOLD SWEEP
 xthreshold dth gth 0 dialtune_switch
@@ -31,7 +30,7 @@ vgth gth 0 0
 .control
 dc vgth 0 1.5 5m
 write vth.raw v(gth) i(vdth)
-tran 2p 40n
-write driver.raw v(gate) v(strobe) v(vdrv) v(drain) v(rfout) i(vvdd) i(vvdrv) v(carrier) v(xdriver.n1) v(xdriver.n2) v(xdriver.n3) v(xbuffer.bias)
+tran 10p 70n
+write driver.raw v(gate) v(strobe) v(vdrv) v(drain) v(rfout) i(vvdd) i(vvdrv) v(carrier) v(xdriver.n1) v(xdriver.n2) v(xdriver.n3) v(xbuffer.bias) v(xdriver.replica) v(xdriver.replica_n)
 .endc
 .end

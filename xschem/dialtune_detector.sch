@@ -23,7 +23,7 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=drain}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=dtop1}
-T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 -75 0 0 0.16 0.16 {}
+T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=R2
 w=1u
 l=8u
@@ -35,7 +35,7 @@ m=1
 }
 C {lab_pin.sym} 0 230 0 1 {name=l3 lab=dtop1}
 C {lab_pin.sym} 0 290 0 1 {name=l4 lab=dtop2}
-T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 185 0 0 0.16 0.16 {}
+T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 0 520 0 0 {name=R3
 w=1u
 l=8u
@@ -47,7 +47,7 @@ m=1
 }
 C {lab_pin.sym} 0 490 0 1 {name=l5 lab=dtop2}
 C {lab_pin.sym} 0 550 0 1 {name=l6 lab=tapd}
-T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 445 0 0 0.16 0.16 {}
+T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=R4
 w=1u
 l=8u
@@ -59,7 +59,7 @@ m=1
 }
 C {lab_pin.sym} 0 750 0 1 {name=l7 lab=tapd}
 C {lab_pin.sym} 0 810 0 1 {name=l8 lab=vss}
-T {divider unit, 8.33333 squares: 3 over 1 gives 1:4} -60 705 0 0 0.16 0.16 {}
+T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R5
 w=1u
 l=8u
@@ -147,7 +147,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 800 750 0 1 {name=l23 lab=tapd}
 C {lab_pin.sym} 800 810 0 1 {name=l24 lab=vss}
-T {bottom trim: a unit less the hold load while tracking} 740 705 0 0 0.16 0.16 {}
+T {bottom trim, set by AC for 0.25 at 915 MHz with the hold load} 740 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5
 model=cap_cmim
 w=8u
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l33 lab=tapd}
 C {lab_pin.sym} 1620 30 0 1 {name=l34 lab=held}
 C {lab_pin.sym} 1580 0 0 0 {name=l35 lab=strobe}
 C {lab_pin.sym} 1620 0 0 1 {name=l36 lab=vss}
-T {hold switch: Ron times Chold near 20 ps at vdrv} 1540 -75 0 0 0.16 0.16 {}
+T {hold switch: about 550 ohm at 2 V gate, 25 ps with the hold cap} 1540 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 260 0 0 {name=M2
 l=0.45u
 w=4u
@@ -228,7 +228,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1600 490 0 1 {name=l41 lab=held}
 C {lab_pin.sym} 1600 550 0 1 {name=l42 lab=vss}
-T {hold cap, about 3x the latch input} 1540 445 0 0 0.16 0.16 {}
+T {hold cap, 48 fF, about twice the latch input} 1540 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C10
 model=cap_cmim
 w=5.6u
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l45 lab=vdrv}
 C {lab_pin.sym} 2020 30 0 1 {name=l46 lab=strobeb}
 C {lab_pin.sym} 1980 0 0 0 {name=l47 lab=strobe}
 C {lab_pin.sym} 2020 0 0 1 {name=l48 lab=vdrv}
-T {small first stage, light strobe load} 1940 -75 0 0 0.16 0.16 {}
+T {skewed up: strobeb must rise fast on the strobe fall} 1940 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 260 0 0 {name=M4
 l=0.45u
 w=1u
@@ -269,7 +269,6 @@ C {lab_pin.sym} 2020 230 0 1 {name=l49 lab=strobeb}
 C {lab_pin.sym} 2020 290 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1980 260 0 0 {name=l51 lab=strobe}
 C {lab_pin.sym} 2020 260 0 1 {name=l52 lab=vss}
-T {} 1940 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 520 0 0 {name=M5
 l=0.45u
 w=8u
@@ -284,7 +283,7 @@ C {lab_pin.sym} 2020 490 0 1 {name=l53 lab=vdrv}
 C {lab_pin.sym} 2020 550 0 1 {name=l54 lab=latchclk}
 C {lab_pin.sym} 1980 520 0 0 {name=l55 lab=strobeb}
 C {lab_pin.sym} 2020 520 0 1 {name=l56 lab=vdrv}
-T {drives tail and four reset gates} 1940 445 0 0 0.16 0.16 {}
+T {skewed down: releases the reset quickly} 1940 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 780 0 0 {name=M6
 l=0.45u
 w=4u
@@ -299,7 +298,6 @@ C {lab_pin.sym} 2020 750 0 1 {name=l57 lab=latchclk}
 C {lab_pin.sym} 2020 810 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1980 780 0 0 {name=l59 lab=strobeb}
 C {lab_pin.sym} 2020 780 0 1 {name=l60 lab=vss}
-T {} 1940 705 0 0 0.16 0.16 {}
 T {STRONGARM ON VLOG} 2100 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M7
 l=0.45u
@@ -315,7 +313,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l61 lab=vlog}
 C {lab_pin.sym} 2420 30 0 1 {name=l62 lab=tail}
 C {lab_pin.sym} 2380 0 0 0 {name=l63 lab=strobe}
 C {lab_pin.sym} 2420 0 0 1 {name=l64 lab=vlog}
-T {tail: hv, its gate swings to vdrv} 2340 -75 0 0 0.16 0.16 {}
+T {tail: hv on the strobe itself, at least 100 uA at ss, 1.08 V} 2340 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 260 0 0 {name=M8
 l=0.18u
 w=12u
@@ -330,7 +328,7 @@ C {lab_pin.sym} 2420 230 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 2420 290 0 1 {name=l66 lab=legd}
 C {lab_pin.sym} 2380 260 0 0 {name=l67 lab=held}
 C {lab_pin.sym} 2420 260 0 1 {name=l68 lab=vlog}
-T {input: 2.16 um2 for about 3 mV sigma at the latch} 2340 185 0 0 0.16 0.16 {}
+T {input: 2.16 um2, 2.1 mV pair sigma at the latch} 2340 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=M9
 l=0.18u
 w=12u
@@ -360,7 +358,7 @@ C {lab_pin.sym} 2420 750 0 1 {name=l73 lab=legd}
 C {lab_pin.sym} 2420 810 0 1 {name=l74 lab=outr}
 C {lab_pin.sym} 2380 780 0 0 {name=l75 lab=outd}
 C {lab_pin.sym} 2420 780 0 1 {name=l76 lab=vlog}
-T {cross-coupled PMOS} 2340 705 0 0 0.16 0.16 {}
+T {cross-coupled PMOS, regenerates at 1.08 V} 2340 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=M11
 l=0.13u
 w=4u
@@ -375,7 +373,6 @@ C {lab_pin.sym} 2420 1010 0 1 {name=l77 lab=legr}
 C {lab_pin.sym} 2420 1070 0 1 {name=l78 lab=outd}
 C {lab_pin.sym} 2380 1040 0 0 {name=l79 lab=outr}
 C {lab_pin.sym} 2420 1040 0 1 {name=l80 lab=vlog}
-T {} 2340 965 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=M12
 l=0.13u
 w=3u
@@ -390,7 +387,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l81 lab=outr}
 C {lab_pin.sym} 2820 30 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 2780 0 0 0 {name=l83 lab=outd}
 C {lab_pin.sym} 2820 0 0 1 {name=l84 lab=vss}
-T {cross-coupled NMOS} 2740 -75 0 0 0.16 0.16 {}
+T {cross-coupled NMOS, pulls the losing side down} 2740 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 260 0 0 {name=M13
 l=0.13u
 w=3u
@@ -405,7 +402,6 @@ C {lab_pin.sym} 2820 230 0 1 {name=l85 lab=outd}
 C {lab_pin.sym} 2820 290 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 2780 260 0 0 {name=l87 lab=outr}
 C {lab_pin.sym} 2820 260 0 1 {name=l88 lab=vss}
-T {} 2740 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 520 0 0 {name=M14
 l=0.45u
 w=1.5u
@@ -420,7 +416,7 @@ C {lab_pin.sym} 2820 490 0 1 {name=l89 lab=outr}
 C {lab_pin.sym} 2820 550 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 2780 520 0 0 {name=l91 lab=latchclk}
 C {lab_pin.sym} 2820 520 0 1 {name=l92 lab=vss}
-T {reset: hv, gate on vdrv} 2740 445 0 0 0.16 0.16 {}
+T {reset: hv, gate on the delayed strobe} 2740 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 780 0 0 {name=M15
 l=0.45u
 w=1.5u
@@ -435,7 +431,6 @@ C {lab_pin.sym} 2820 750 0 1 {name=l93 lab=outd}
 C {lab_pin.sym} 2820 810 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 2780 780 0 0 {name=l95 lab=latchclk}
 C {lab_pin.sym} 2820 780 0 1 {name=l96 lab=vss}
-T {} 2740 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 520 0 0 {name=M16
 l=0.45u
 w=1.5u
@@ -450,7 +445,7 @@ C {lab_pin.sym} 3220 490 0 1 {name=l97 lab=legd}
 C {lab_pin.sym} 3220 550 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 3180 520 0 0 {name=l99 lab=latchclk}
 C {lab_pin.sym} 3220 520 0 1 {name=l100 lab=vss}
-T {clears the legs so every cycle starts alike} 3140 445 0 0 0.16 0.16 {}
+T {leg reset removes the last decision from the legs} 3140 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 780 0 0 {name=M17
 l=0.45u
 w=1.5u
@@ -465,7 +460,6 @@ C {lab_pin.sym} 3220 750 0 1 {name=l101 lab=legr}
 C {lab_pin.sym} 3220 810 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 3180 780 0 0 {name=l103 lab=latchclk}
 C {lab_pin.sym} 3220 780 0 1 {name=l104 lab=vss}
-T {} 3140 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=C11
 model=cap_cmim
 w=1.2u
@@ -531,7 +525,7 @@ C {lab_pin.sym} 4020 -30 0 1 {name=l115 lab=vlog}
 C {lab_pin.sym} 4020 30 0 1 {name=l116 lab=norq1}
 C {lab_pin.sym} 3980 0 0 0 {name=l117 lab=outr}
 C {lab_pin.sym} 4020 0 0 1 {name=l118 lab=vlog}
-T {series PMOS, twice the NMOS} 3940 -75 0 0 0.16 0.16 {}
+T {series PMOS, 1.5x the NMOS} 3940 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 260 0 0 {name=M19
 l=0.13u
 w=0.6u
@@ -546,7 +540,6 @@ C {lab_pin.sym} 4020 230 0 1 {name=l119 lab=norq1}
 C {lab_pin.sym} 4020 290 0 1 {name=l120 lab=q}
 C {lab_pin.sym} 3980 260 0 0 {name=l121 lab=qb}
 C {lab_pin.sym} 4020 260 0 1 {name=l122 lab=vlog}
-T {} 3940 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 520 0 0 {name=M20
 l=0.13u
 w=0.4u
@@ -561,7 +554,6 @@ C {lab_pin.sym} 4020 490 0 1 {name=l123 lab=q}
 C {lab_pin.sym} 4020 550 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 3980 520 0 0 {name=l125 lab=outr}
 C {lab_pin.sym} 4020 520 0 1 {name=l126 lab=vss}
-T {} 3940 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 780 0 0 {name=M21
 l=0.13u
 w=0.4u
@@ -576,7 +568,6 @@ C {lab_pin.sym} 4020 750 0 1 {name=l127 lab=q}
 C {lab_pin.sym} 4020 810 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 3980 780 0 0 {name=l129 lab=qb}
 C {lab_pin.sym} 4020 780 0 1 {name=l130 lab=vss}
-T {} 3940 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=M22
 l=0.13u
 w=0.6u
@@ -591,7 +582,6 @@ C {lab_pin.sym} 4420 -30 0 1 {name=l131 lab=vlog}
 C {lab_pin.sym} 4420 30 0 1 {name=l132 lab=norqb1}
 C {lab_pin.sym} 4380 0 0 0 {name=l133 lab=outd}
 C {lab_pin.sym} 4420 0 0 1 {name=l134 lab=vlog}
-T {} 4340 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 260 0 0 {name=M23
 l=0.13u
 w=0.6u
@@ -606,7 +596,6 @@ C {lab_pin.sym} 4420 230 0 1 {name=l135 lab=norqb1}
 C {lab_pin.sym} 4420 290 0 1 {name=l136 lab=qb}
 C {lab_pin.sym} 4380 260 0 0 {name=l137 lab=q}
 C {lab_pin.sym} 4420 260 0 1 {name=l138 lab=vlog}
-T {} 4340 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 520 0 0 {name=M24
 l=0.13u
 w=0.4u
@@ -621,7 +610,6 @@ C {lab_pin.sym} 4420 490 0 1 {name=l139 lab=qb}
 C {lab_pin.sym} 4420 550 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 4380 520 0 0 {name=l141 lab=outd}
 C {lab_pin.sym} 4420 520 0 1 {name=l142 lab=vss}
-T {} 4340 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 780 0 0 {name=M25
 l=0.13u
 w=0.4u
@@ -636,7 +624,6 @@ C {lab_pin.sym} 4420 750 0 1 {name=l143 lab=qb}
 C {lab_pin.sym} 4420 810 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 4380 780 0 0 {name=l145 lab=q}
 C {lab_pin.sym} 4420 780 0 1 {name=l146 lab=vss}
-T {} 4340 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=M26
 l=0.13u
 w=1u
@@ -666,7 +653,6 @@ C {lab_pin.sym} 4820 230 0 1 {name=l151 lab=decision}
 C {lab_pin.sym} 4820 290 0 1 {name=l152 lab=vss}
 C {lab_pin.sym} 4780 260 0 0 {name=l153 lab=qb}
 C {lab_pin.sym} 4820 260 0 1 {name=l154 lab=vss}
-T {} 4740 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 520 0 0 {name=M28
 l=0.13u
 w=1u
@@ -696,7 +682,6 @@ C {lab_pin.sym} 4820 750 0 1 {name=l159 lab=qdummy}
 C {lab_pin.sym} 4820 810 0 1 {name=l160 lab=vss}
 C {lab_pin.sym} 4780 780 0 0 {name=l161 lab=q}
 C {lab_pin.sym} 4820 780 0 1 {name=l162 lab=vss}
-T {} 4740 705 0 0 0.16 0.16 {}
 T {CLK AT VLOG} 5300 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5200 0 0 0 {name=M30
 l=0.45u
@@ -712,7 +697,7 @@ C {lab_pin.sym} 5220 -30 0 1 {name=l163 lab=vlog}
 C {lab_pin.sym} 5220 30 0 1 {name=l164 lab=clkb}
 C {lab_pin.sym} 5180 0 0 0 {name=l165 lab=strobe}
 C {lab_pin.sym} 5220 0 0 1 {name=l166 lab=vlog}
-T {hv: gate sees vdrv, held off above vlog} 5140 -75 0 0 0.16 0.16 {}
+T {hv: gate sees vdrv; wide because hv PMOS is weak at 1.08 V} 5140 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5200 260 0 0 {name=M31
 l=0.45u
 w=1u
@@ -727,7 +712,6 @@ C {lab_pin.sym} 5220 230 0 1 {name=l167 lab=clkb}
 C {lab_pin.sym} 5220 290 0 1 {name=l168 lab=vss}
 C {lab_pin.sym} 5180 260 0 0 {name=l169 lab=strobe}
 C {lab_pin.sym} 5220 260 0 1 {name=l170 lab=vss}
-T {} 5140 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 520 0 0 {name=M32
 l=0.13u
 w=2u
@@ -757,4 +741,3 @@ C {lab_pin.sym} 5220 750 0 1 {name=l175 lab=clk}
 C {lab_pin.sym} 5220 810 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 5180 780 0 0 {name=l177 lab=clkb}
 C {lab_pin.sym} 5220 780 0 1 {name=l178 lab=vss}
-T {} 5140 705 0 0 0.16 0.16 {}

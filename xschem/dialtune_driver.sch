@@ -17,23 +17,23 @@ C {iopin.sym} -200 -240 0 0 {name=p4 lab=vdrv}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=MP1
 l=0.45u
-w=24u
+w=55u
 ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.12p ad=4.56p ps=49.52u pd=24.76u
+as=20.9p ad=10.45p ps=111.52u pd=55.76u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN1
 l=0.45u
-w=10u
+w=22u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.8p ad=3.8p ps=20.76u pd=20.76u
+as=8.36p ad=8.36p ps=44.76u pd=44.76u
 }
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=in}
@@ -45,23 +45,23 @@ C {lab_pin.sym} 20 60 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 90 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=MP2
 l=0.45u
-w=90u
+w=125u
 ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=25.65p ad=17.1p ps=137.28u pd=91.52u
+as=35.625p ad=23.75p ps=189.78u pd=126.52u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=MN2
 l=0.45u
-w=30u
+w=50u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.4p ad=5.7p ps=61.52u pd=30.76u
+as=19p ad=9.5p ps=101.52u pd=50.76u
 }
 C {lab_pin.sym} 180 -60 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 180 60 0 0 {name=l12 lab=n1}
@@ -73,23 +73,23 @@ C {lab_pin.sym} 220 60 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 220 90 0 1 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 0 {name=MP3
 l=0.45u
-w=210u
-ng=8
+w=290u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=49.875p ad=39.9p ps=266.3u pd=213.04u
+as=66.12p ad=55.1p ps=352.56u pd=293.8u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MN3
 l=0.45u
-w=100u
+w=115u
 ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=28.5p ad=19p ps=152.28u pd=101.52u
+as=32.775p ad=21.85p ps=174.78u pd=116.52u
 }
 C {lab_pin.sym} 380 -60 0 0 {name=l21 lab=n2}
 C {lab_pin.sym} 380 60 0 0 {name=l22 lab=n2}
@@ -129,41 +129,41 @@ C {lab_pin.sym} 620 60 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 620 90 0 1 {name=l38 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 340 0 0 {name=MP5
 l=0.45u
-w=26u
-ng=1
+w=80u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.88p ad=9.88p ps=52.76u pd=52.76u
+as=30.4p ad=15.2p ps=161.52u pd=80.76u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 460 0 0 {name=MN5
 l=0.45u
-w=11u
+w=32u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.18p ad=4.18p ps=22.76u pd=22.76u
+as=12.16p ad=12.16p ps=64.76u pd=64.76u
 }
 C {lab_pin.sym} 580 340 0 0 {name=l41 lab=n2}
 C {lab_pin.sym} 580 460 0 0 {name=l42 lab=n2}
 C {lab_pin.sym} 620 310 0 1 {name=l43 lab=vdrv}
 C {lab_pin.sym} 620 340 0 1 {name=l44 lab=vdrv}
-C {lab_pin.sym} 620 370 0 1 {name=l45 lab=strobe}
-C {lab_pin.sym} 620 430 0 1 {name=l46 lab=strobe}
+C {lab_pin.sym} 620 370 0 1 {name=l45 lab=replica}
+C {lab_pin.sym} 620 430 0 1 {name=l46 lab=replica}
 C {lab_pin.sym} 620 460 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 620 490 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C1
 model=cap_cmim
-w=5u
-l=5u
+w=2u
+l=2u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 800 370 0 1 {name=l51 lab=strobe}
-C {lab_pin.sym} 800 430 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1200 370 0 1 {name=l51 lab=strobe}
+C {lab_pin.sym} 1200 430 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=C2
 model=cap_cmim
 w=6u
@@ -173,3 +173,59 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 -290 0 1 {name=l53 lab=gate}
 C {lab_pin.sym} 1000 -230 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 340 0 0 {name=MP6
+l=0.45u
+w=40u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=15.2p ad=7.6p ps=81.52u pd=40.76u
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 460 0 0 {name=MN6
+l=0.45u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.08p ad=6.08p ps=32.76u pd=32.76u
+}
+C {lab_pin.sym} 780 340 0 0 {name=l61 lab=replica}
+C {lab_pin.sym} 780 460 0 0 {name=l62 lab=replica}
+C {lab_pin.sym} 820 310 0 1 {name=l63 lab=vdrv}
+C {lab_pin.sym} 820 340 0 1 {name=l64 lab=vdrv}
+C {lab_pin.sym} 820 370 0 1 {name=l65 lab=replica_n}
+C {lab_pin.sym} 820 430 0 1 {name=l66 lab=replica_n}
+C {lab_pin.sym} 820 460 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 820 490 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 340 0 0 {name=MP7
+l=0.45u
+w=40u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=15.2p ad=7.6p ps=81.52u pd=40.76u
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 460 0 0 {name=MN7
+l=0.45u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.08p ad=6.08p ps=32.76u pd=32.76u
+}
+C {lab_pin.sym} 980 340 0 0 {name=l71 lab=replica_n}
+C {lab_pin.sym} 980 460 0 0 {name=l72 lab=replica_n}
+C {lab_pin.sym} 1020 310 0 1 {name=l73 lab=vdrv}
+C {lab_pin.sym} 1020 340 0 1 {name=l74 lab=vdrv}
+C {lab_pin.sym} 1020 370 0 1 {name=l75 lab=strobe}
+C {lab_pin.sym} 1020 430 0 1 {name=l76 lab=strobe}
+C {lab_pin.sym} 1020 460 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1020 490 0 1 {name=l78 lab=vss}
