@@ -180,12 +180,17 @@ def transition_time(time, values, low, high, direction, period, cycles):
     first = crossings(time, values, first_level, direction)
     last = crossings(time, values, last_level, direction)
     durations = []
-    for middle in middles:
+    for index, middle in enumerate(middles):
         earlier = first[first <= middle]
         later = last[last >= middle]
+        # An edge still in progress when the record ends is left out.
+        if later.size == 0 and index == len(middles) - 1 and earlier.size > 0:
+            continue
         if earlier.size == 0 or later.size == 0:
             raise MeasurementError(f"{direction} edge at {middle:.4g} s does not span 20 to 80%")
         durations.append(later[0] - earlier[-1])
+    if not durations:
+        raise MeasurementError(f"no complete {direction} edge in the window")
     return float(np.mean(durations))
 
 
@@ -200,12 +205,18 @@ def lead(time, gate, gate_level, strobe, strobe_level, period, cycles):
     falls = crossings(time, strobe, strobe_level, "falling")
     if falls.size == 0:
         raise MeasurementError(f"strobe never falls through {strobe_level:.4g} V")
+    end = float(np.asarray(time, dtype=float)[-1])
     leads = []
     for rise in rises:
         nearest = falls[np.argmin(np.abs(falls - rise))]
+        # A strobe that falls after the record ends can't be paired, so that last rise is left out.
+        if abs(rise - nearest) > period / 2 and end - rise < period / 2 and nearest < rise:
+            continue
         if abs(rise - nearest) > period / 2:
             raise MeasurementError(f"no strobe fall within half a period of the gate rise at {rise:.4g} s")
         leads.append(rise - nearest)
+    if not leads:
+        raise MeasurementError("no gate rise in the window could be paired with a strobe fall")
     return float(np.mean(leads))
 
 

@@ -6,10 +6,10 @@
 lchoke vdd choke 11.95n
 rchoke choke drain 4.6
 
-* series branch: 18.0 nH with Q 15, then Cs
-lseries drain series 18.0n
-rseries series series_r 6.9
-xcs series_r rfout cap_cmim w=48.95u l=48.95u m=1
+* series branch: 19.4 nH with Q 15, then Cs, for a loaded Q of 4
+lseries drain series 19.4n
+rseries series series_r 7.43
+xcs series_r rfout cap_cmim w=45.3u l=45.3u m=1
 
 * L-section shunt: 50 ohm seen as 16 ohm
 xcp rfout vss cap_cmim w=58.1u l=58.1u m=1

@@ -130,6 +130,19 @@ def test_rise_and_fall_times():
         pytest.approx(120e-12, abs=1e-15)
 
 
+def test_edge_cut_by_record_end_is_left_out():
+    corners = trapezoid_corners(0.2 * PERIOD, 100e-12, 0.4 * PERIOD, 200e-12, 0.0, 2.0, PERIOD, 50 * PERIOD)
+    # The record ends 50 ps into a rising edge, past its 50% point only for a faster edge.
+    end = 39 * PERIOD + 0.2 * PERIOD + 50e-12
+    time = uneven_grid(end, 150, extra=corners[0])
+    gate = sample(time, corners)
+    assert measure.transition_time(time, gate, 0.0, 2.0, "rising", PERIOD, CYCLES) == \
+        pytest.approx(60e-12, abs=1e-15)
+    short = time < 0.2 * PERIOD + 50e-12
+    with pytest.raises(measure.MeasurementError):
+        measure.transition_time(time[short], gate[short], 0.0, 2.0, "rising", 0.2 * PERIOD, 1)
+
+
 @pytest.mark.parametrize("offset, expected", [(8e-12, 8e-12), (-5e-12, -5e-12)])
 def test_strobe_lead(offset, expected):
     end = 40 * PERIOD
@@ -154,3 +167,15 @@ def test_no_crossing_in_window_raises():
 def test_peak_and_trough_in_both_orders(values):
     assert measure.peak(values) == 2.6
     assert measure.trough(values) == 0.4
+
+
+def test_gate_rise_at_record_end_is_left_out_of_the_lead():
+    end = 39 * PERIOD + 0.2 * PERIOD + 30e-12
+    gate_corners = trapezoid_corners(0.2 * PERIOD, 100e-12, 0.4 * PERIOD, 100e-12, 0.0, 2.0, PERIOD, 50 * PERIOD)
+    # The strobe falls 60 ps after each gate rise crosses 0.5 V, so the last one falls after the record ends.
+    strobe_fall = 0.2 * PERIOD + 25e-12 + 60e-12 - 75e-12
+    strobe_corners = trapezoid_corners(strobe_fall, 100e-12, 0.5 * PERIOD, 100e-12, 0.0, 2.0, PERIOD, 50 * PERIOD)
+    time = uneven_grid(end, 150, extra=np.concatenate((gate_corners[0], strobe_corners[0])))
+    gate = sample(time, gate_corners)
+    strobe = 2.0 - sample(time, strobe_corners)
+    assert measure.lead(time, gate, 0.5, strobe, 0.5, PERIOD, CYCLES) == pytest.approx(-60e-12, abs=1e-15)

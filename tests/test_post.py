@@ -11,7 +11,7 @@ from rawfile import write_raw
 from waves import PERIOD, sample, trapezoid_corners, uneven_grid
 
 ROOT = Path(__file__).resolve().parents[1]
-CRITICAL = 100e-9 * 1200 / 0.45
+CRITICAL = 100e-9 * 1000 / 0.45
 
 # AMPLIFIER RECORD
 END = 50 * PERIOD

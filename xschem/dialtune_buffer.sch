@@ -34,12 +34,12 @@ C {lab_pin.sym} 170 -100 0 0 {name=l3 lab=bias}
 C {lab_pin.sym} 230 -100 0 1 {name=l4 lab=out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MP1
 l=0.45u
-w=24u
+w=33u
 ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=9.12p ad=4.56p ps=49.52u pd=24.76u
+as=12.54p ad=6.27p ps=67.52u pd=33.76u
 ad=4.56p
 ps=24.76u
 pd=24.76u
@@ -47,12 +47,12 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1
 l=0.45u
-w=10u
+w=11u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=3.8p ad=3.8p ps=20.76u pd=20.76u
+as=4.18p ad=4.18p ps=22.76u pd=22.76u
 ad=1.9p
 ps=10.76u
 pd=10.76u

@@ -254,16 +254,16 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l45 lab=vdrv}
 C {lab_pin.sym} 2020 30 0 1 {name=l46 lab=strobeb}
 C {lab_pin.sym} 1980 0 0 0 {name=l47 lab=strobe}
 C {lab_pin.sym} 2020 0 0 1 {name=l48 lab=vdrv}
-T {skewed up: strobeb must rise fast on the strobe fall} 1940 -75 0 0 0.16 0.16 {}
+T {skewed up: strobeb must rise fast on the strobe fall; 3 um NMOS so the reset starts early enough at ss, 105 C} 1940 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 260 0 0 {name=M4
 l=0.45u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
 }
 C {lab_pin.sym} 2020 230 0 1 {name=l49 lab=strobeb}
 C {lab_pin.sym} 2020 290 0 1 {name=l50 lab=vss}
@@ -301,19 +301,19 @@ C {lab_pin.sym} 2020 780 0 1 {name=l60 lab=vss}
 T {STRONGARM ON VLOG} 2100 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M7
 l=0.45u
-w=32u
-ng=8
+w=48u
+ng=12
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28p ad=6.08p ps=43.64u pd=35.04u
+as=10.32p ad=9.12p ps=61.16u pd=52.56u
 }
 C {lab_pin.sym} 2420 -30 0 1 {name=l61 lab=vlog}
 C {lab_pin.sym} 2420 30 0 1 {name=l62 lab=tail}
 C {lab_pin.sym} 2380 0 0 0 {name=l63 lab=strobe}
 C {lab_pin.sym} 2420 0 0 1 {name=l64 lab=vlog}
-T {tail: hv on the strobe itself, at least 100 uA at ss, 1.08 V} 2340 -75 0 0 0.16 0.16 {}
+T {tail: hv on the strobe itself, 48 um so a 5 mV input resolves within the strobe-low phase at ss, -40 C, 1.08 V} 2340 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 260 0 0 {name=M8
 l=0.18u
 w=12u
@@ -510,7 +510,7 @@ spiceprefix=X
 C {lab_pin.sym} 3600 1010 0 1 {name=l113 lab=tail}
 C {lab_pin.sym} 3600 1070 0 1 {name=l114 lab=vss}
 T {wire estimate, dropped once drawn} 3540 965 0 0 0.16 0.16 {}
-T {NOR SR LATCH AND OUTPUT} 3700 -600 0 0 0.16 0.16 {}
+T {NAND SR LATCH AND OUTPUT} 3700 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M18
 l=0.13u
 w=0.6u
@@ -521,12 +521,27 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-C {lab_pin.sym} 4020 -30 0 1 {name=l115 lab=vlog}
-C {lab_pin.sym} 4020 30 0 1 {name=l116 lab=norq1}
-C {lab_pin.sym} 3980 0 0 0 {name=l117 lab=outr}
-C {lab_pin.sym} 4020 0 0 1 {name=l118 lab=vlog}
-T {series PMOS, 1.5x the NMOS} 3940 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 260 0 0 {name=M19
+C {lab_pin.sym} 4020 -30 0 1 {name=l301 lab=vlog}
+C {lab_pin.sym} 4020 30 0 1 {name=l302 lab=setb}
+C {lab_pin.sym} 3980 0 0 0 {name=l303 lab=outr}
+C {lab_pin.sym} 4020 0 0 1 {name=l304 lab=vlog}
+T {input inverters keep the latch load off the StrongARM outputs} 3940 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 260 0 0 {name=M19
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 4020 230 0 1 {name=l305 lab=setb}
+C {lab_pin.sym} 4020 290 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 3980 260 0 0 {name=l307 lab=outr}
+C {lab_pin.sym} 4020 260 0 1 {name=l308 lab=vss}
+T {strong pull-down, the set edge is the fast one} 3940 185 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 520 0 0 {name=M20
 l=0.13u
 w=0.6u
 ng=1
@@ -536,182 +551,167 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 }
-C {lab_pin.sym} 4020 230 0 1 {name=l119 lab=norq1}
-C {lab_pin.sym} 4020 290 0 1 {name=l120 lab=q}
-C {lab_pin.sym} 3980 260 0 0 {name=l121 lab=qb}
-C {lab_pin.sym} 4020 260 0 1 {name=l122 lab=vlog}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 520 0 0 {name=M20
-l=0.13u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
-}
-C {lab_pin.sym} 4020 490 0 1 {name=l123 lab=q}
-C {lab_pin.sym} 4020 550 0 1 {name=l124 lab=vss}
-C {lab_pin.sym} 3980 520 0 0 {name=l125 lab=outr}
-C {lab_pin.sym} 4020 520 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 4020 490 0 1 {name=l309 lab=vlog}
+C {lab_pin.sym} 4020 550 0 1 {name=l310 lab=resetb}
+C {lab_pin.sym} 3980 520 0 0 {name=l311 lab=outd}
+C {lab_pin.sym} 4020 520 0 1 {name=l312 lab=vlog}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 780 0 0 {name=M21
 l=0.13u
-w=0.4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {lab_pin.sym} 4020 750 0 1 {name=l127 lab=q}
-C {lab_pin.sym} 4020 810 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 3980 780 0 0 {name=l129 lab=qb}
-C {lab_pin.sym} 4020 780 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 4020 750 0 1 {name=l313 lab=resetb}
+C {lab_pin.sym} 4020 810 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 3980 780 0 0 {name=l315 lab=outd}
+C {lab_pin.sym} 4020 780 0 1 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=M22
 l=0.13u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 4420 -30 0 1 {name=l131 lab=vlog}
-C {lab_pin.sym} 4420 30 0 1 {name=l132 lab=norqb1}
-C {lab_pin.sym} 4380 0 0 0 {name=l133 lab=outd}
-C {lab_pin.sym} 4420 0 0 1 {name=l134 lab=vlog}
+C {lab_pin.sym} 4420 -30 0 1 {name=l317 lab=vlog}
+C {lab_pin.sym} 4420 30 0 1 {name=l318 lab=q}
+C {lab_pin.sym} 4380 0 0 0 {name=l319 lab=setb}
+C {lab_pin.sym} 4420 0 0 1 {name=l320 lab=vlog}
+T {2 um: q and qb must flip before the reset at ss, -40 C} 4340 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 260 0 0 {name=M23
 l=0.13u
-w=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 4420 230 0 1 {name=l135 lab=norqb1}
-C {lab_pin.sym} 4420 290 0 1 {name=l136 lab=qb}
-C {lab_pin.sym} 4380 260 0 0 {name=l137 lab=q}
-C {lab_pin.sym} 4420 260 0 1 {name=l138 lab=vlog}
+C {lab_pin.sym} 4420 230 0 1 {name=l321 lab=vlog}
+C {lab_pin.sym} 4420 290 0 1 {name=l322 lab=q}
+C {lab_pin.sym} 4380 260 0 0 {name=l323 lab=qb}
+C {lab_pin.sym} 4420 260 0 1 {name=l324 lab=vlog}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 520 0 0 {name=M24
 l=0.13u
-w=0.4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 4420 490 0 1 {name=l139 lab=qb}
-C {lab_pin.sym} 4420 550 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 4380 520 0 0 {name=l141 lab=outd}
-C {lab_pin.sym} 4420 520 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 4420 490 0 1 {name=l325 lab=q}
+C {lab_pin.sym} 4420 550 0 1 {name=l326 lab=nandq}
+C {lab_pin.sym} 4380 520 0 0 {name=l327 lab=setb}
+C {lab_pin.sym} 4420 520 0 1 {name=l328 lab=vss}
+T {series pair, 2 um each} 4340 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 780 0 0 {name=M25
 l=0.13u
-w=0.4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 4420 750 0 1 {name=l143 lab=qb}
-C {lab_pin.sym} 4420 810 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 4380 780 0 0 {name=l145 lab=q}
-C {lab_pin.sym} 4420 780 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 4420 750 0 1 {name=l329 lab=nandq}
+C {lab_pin.sym} 4420 810 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 4380 780 0 0 {name=l331 lab=qb}
+C {lab_pin.sym} 4420 780 0 1 {name=l332 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=M26
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 4820 -30 0 1 {name=l147 lab=vlog}
-C {lab_pin.sym} 4820 30 0 1 {name=l148 lab=decision}
-C {lab_pin.sym} 4780 0 0 0 {name=l149 lab=qb}
-C {lab_pin.sym} 4820 0 0 1 {name=l150 lab=vlog}
-T {output buffer for the synchroniser} 4740 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 260 0 0 {name=M27
+C {lab_pin.sym} 4820 -30 0 1 {name=l333 lab=vlog}
+C {lab_pin.sym} 4820 30 0 1 {name=l334 lab=qb}
+C {lab_pin.sym} 4780 0 0 0 {name=l335 lab=resetb}
+C {lab_pin.sym} 4820 0 0 1 {name=l336 lab=vlog}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 260 0 0 {name=M27
 l=0.13u
-w=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+C {lab_pin.sym} 4820 230 0 1 {name=l337 lab=vlog}
+C {lab_pin.sym} 4820 290 0 1 {name=l338 lab=qb}
+C {lab_pin.sym} 4780 260 0 0 {name=l339 lab=q}
+C {lab_pin.sym} 4820 260 0 1 {name=l340 lab=vlog}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 520 0 0 {name=M28
+l=0.13u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 4820 230 0 1 {name=l151 lab=decision}
-C {lab_pin.sym} 4820 290 0 1 {name=l152 lab=vss}
-C {lab_pin.sym} 4780 260 0 0 {name=l153 lab=qb}
-C {lab_pin.sym} 4820 260 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 520 0 0 {name=M28
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-}
-C {lab_pin.sym} 4820 490 0 1 {name=l155 lab=vlog}
-C {lab_pin.sym} 4820 550 0 1 {name=l156 lab=qdummy}
-C {lab_pin.sym} 4780 520 0 0 {name=l157 lab=q}
-C {lab_pin.sym} 4820 520 0 1 {name=l158 lab=vlog}
-T {dummy: keeps q and qb loaded alike} 4740 445 0 0 0.16 0.16 {}
+C {lab_pin.sym} 4820 490 0 1 {name=l341 lab=qb}
+C {lab_pin.sym} 4820 550 0 1 {name=l342 lab=nandqb}
+C {lab_pin.sym} 4780 520 0 0 {name=l343 lab=resetb}
+C {lab_pin.sym} 4820 520 0 1 {name=l344 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 780 0 0 {name=M29
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 4820 750 0 1 {name=l159 lab=qdummy}
-C {lab_pin.sym} 4820 810 0 1 {name=l160 lab=vss}
-C {lab_pin.sym} 4780 780 0 0 {name=l161 lab=q}
-C {lab_pin.sym} 4820 780 0 1 {name=l162 lab=vss}
-T {CLK AT VLOG} 5300 -600 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5200 0 0 0 {name=M30
-l=0.45u
-w=8u
-ng=2
+C {lab_pin.sym} 4820 750 0 1 {name=l345 lab=nandqb}
+C {lab_pin.sym} 4820 810 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 4780 780 0 0 {name=l347 lab=q}
+C {lab_pin.sym} 4820 780 0 1 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 0 0 0 {name=M30
+l=0.13u
+w=2u
+ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 5220 -30 0 1 {name=l163 lab=vlog}
-C {lab_pin.sym} 5220 30 0 1 {name=l164 lab=clkb}
-C {lab_pin.sym} 5180 0 0 0 {name=l165 lab=strobe}
-C {lab_pin.sym} 5220 0 0 1 {name=l166 lab=vlog}
-T {hv: gate sees vdrv; wide because hv PMOS is weak at 1.08 V} 5140 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5200 260 0 0 {name=M31
-l=0.45u
+C {lab_pin.sym} 5220 -30 0 1 {name=l349 lab=vlog}
+C {lab_pin.sym} 5220 30 0 1 {name=l350 lab=decision}
+C {lab_pin.sym} 5180 0 0 0 {name=l351 lab=q}
+C {lab_pin.sym} 5220 0 0 1 {name=l352 lab=vlog}
+T {output buffer for the synchroniser} 5140 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 260 0 0 {name=M31
+l=0.13u
 w=1u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {lab_pin.sym} 5220 230 0 1 {name=l167 lab=clkb}
-C {lab_pin.sym} 5220 290 0 1 {name=l168 lab=vss}
-C {lab_pin.sym} 5180 260 0 0 {name=l169 lab=strobe}
-C {lab_pin.sym} 5220 260 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 5220 230 0 1 {name=l353 lab=decision}
+C {lab_pin.sym} 5220 290 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 5180 260 0 0 {name=l355 lab=q}
+C {lab_pin.sym} 5220 260 0 1 {name=l356 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 520 0 0 {name=M32
 l=0.13u
 w=2u
@@ -722,11 +722,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 }
-C {lab_pin.sym} 5220 490 0 1 {name=l171 lab=vlog}
-C {lab_pin.sym} 5220 550 0 1 {name=l172 lab=clk}
-C {lab_pin.sym} 5180 520 0 0 {name=l173 lab=clkb}
-C {lab_pin.sym} 5220 520 0 1 {name=l174 lab=vlog}
-T {drives the logic's clock tree} 5140 445 0 0 0.16 0.16 {}
+C {lab_pin.sym} 5220 490 0 1 {name=l357 lab=vlog}
+C {lab_pin.sym} 5220 550 0 1 {name=l358 lab=qdummy}
+C {lab_pin.sym} 5180 520 0 0 {name=l359 lab=qb}
+C {lab_pin.sym} 5220 520 0 1 {name=l360 lab=vlog}
+T {dummy: keeps q and qb loaded alike} 5140 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 780 0 0 {name=M33
 l=0.13u
 w=1u
@@ -737,7 +737,95 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 }
-C {lab_pin.sym} 5220 750 0 1 {name=l175 lab=clk}
-C {lab_pin.sym} 5220 810 0 1 {name=l176 lab=vss}
-C {lab_pin.sym} 5180 780 0 0 {name=l177 lab=clkb}
-C {lab_pin.sym} 5220 780 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 5220 750 0 1 {name=l361 lab=qdummy}
+C {lab_pin.sym} 5220 810 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 5180 780 0 0 {name=l363 lab=qb}
+C {lab_pin.sym} 5220 780 0 1 {name=l364 lab=vss}
+T {CLK AT VLOG} 5700 -600 0 0 0.16 0.16 {}
+T {clk rises on the strobe fall, so the synchroniser takes each decision one carrier period after its sample} 5540 -560 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 0 0 0 {name=M34
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+}
+C {lab_pin.sym} 5620 -30 0 1 {name=l365 lab=vlog}
+C {lab_pin.sym} 5620 30 0 1 {name=l366 lab=clkb}
+C {lab_pin.sym} 5580 0 0 0 {name=l367 lab=strobe}
+C {lab_pin.sym} 5620 0 0 1 {name=l368 lab=vlog}
+T {hv: gate sees vdrv; 4 um keeps the strobe load down} 5540 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 260 0 0 {name=M35
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 5620 230 0 1 {name=l369 lab=clkb}
+C {lab_pin.sym} 5620 290 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 5580 260 0 0 {name=l371 lab=strobe}
+C {lab_pin.sym} 5620 260 0 1 {name=l372 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 520 0 0 {name=M36
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 5620 490 0 1 {name=l373 lab=vlog}
+C {lab_pin.sym} 5620 550 0 1 {name=l374 lab=clkm}
+C {lab_pin.sym} 5580 520 0 0 {name=l375 lab=clkb}
+C {lab_pin.sym} 5620 520 0 1 {name=l376 lab=vlog}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 780 0 0 {name=M37
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+}
+C {lab_pin.sym} 5620 750 0 1 {name=l377 lab=clkm}
+C {lab_pin.sym} 5620 810 0 1 {name=l378 lab=vss}
+C {lab_pin.sym} 5580 780 0 0 {name=l379 lab=clkb}
+C {lab_pin.sym} 5620 780 0 1 {name=l380 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=M38
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+}
+C {lab_pin.sym} 6020 -30 0 1 {name=l381 lab=vlog}
+C {lab_pin.sym} 6020 30 0 1 {name=l382 lab=clk}
+C {lab_pin.sym} 5980 0 0 0 {name=l383 lab=clkm}
+C {lab_pin.sym} 6020 0 0 1 {name=l384 lab=vlog}
+T {drives the logic's clock tree} 5940 -75 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 260 0 0 {name=M39
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+}
+C {lab_pin.sym} 6020 230 0 1 {name=l385 lab=clk}
+C {lab_pin.sym} 6020 290 0 1 {name=l386 lab=vss}
+C {lab_pin.sym} 5980 260 0 0 {name=l387 lab=clkm}
+C {lab_pin.sym} 6020 260 0 1 {name=l388 lab=vss}

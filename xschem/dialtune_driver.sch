@@ -17,23 +17,23 @@ C {iopin.sym} -200 -240 0 0 {name=p4 lab=vdrv}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=MP1
 l=0.45u
-w=55u
-ng=2
+w=82u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=20.9p ad=10.45p ps=111.52u pd=55.76u
+as=23.37p ad=15.58p ps=125.28u pd=83.52u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN1
 l=0.45u
-w=22u
-ng=1
+w=28u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.36p ad=8.36p ps=44.76u pd=44.76u
+as=10.64p ad=5.32p ps=57.52u pd=28.76u
 }
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=in}
@@ -45,23 +45,23 @@ C {lab_pin.sym} 20 60 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 90 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=MP2
 l=0.45u
-w=125u
-ng=4
+w=180u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=35.625p ad=23.75p ps=189.78u pd=126.52u
+as=42.75p ad=34.2p ps=228.8u pd=183.04u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=MN2
 l=0.45u
-w=50u
+w=60u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=19p ad=9.5p ps=101.52u pd=50.76u
+as=22.8p ad=11.4p ps=121.52u pd=60.76u
 }
 C {lab_pin.sym} 180 -60 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 180 60 0 0 {name=l12 lab=n1}
@@ -73,23 +73,23 @@ C {lab_pin.sym} 220 60 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 220 90 0 1 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 0 {name=MP3
 l=0.45u
-w=290u
-ng=10
+w=315u
+ng=12
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=66.12p ad=55.1p ps=352.56u pd=293.8u
+as=69.825p ad=59.85p ps=372.82u pd=319.56u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MN3
 l=0.45u
-w=115u
+w=105u
 ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=32.775p ad=21.85p ps=174.78u pd=116.52u
+as=29.925p ad=19.95p ps=159.78u pd=106.52u
 }
 C {lab_pin.sym} 380 -60 0 0 {name=l21 lab=n2}
 C {lab_pin.sym} 380 60 0 0 {name=l22 lab=n2}
@@ -101,23 +101,23 @@ C {lab_pin.sym} 420 60 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 420 90 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -60 0 0 {name=MP4
 l=0.45u
-w=650u
-ng=26
+w=520u
+ng=20
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=133p ad=123.5p ps=710.64u pd=659.88u
+as=108.68p ad=98.8p ps=580.36u pd=527.6u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MN4
 l=0.45u
-w=280u
-ng=14
+w=260u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=60.8p ad=53.2p ps=326.08u pd=285.32u
+as=59.28p ad=49.4p ps=316.56u pd=263.8u
 }
 C {lab_pin.sym} 580 -60 0 0 {name=l31 lab=n3}
 C {lab_pin.sym} 580 60 0 0 {name=l32 lab=n3}

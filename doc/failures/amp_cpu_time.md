@@ -1,0 +1,11 @@
+# Amp run over its CPU budget
+
+The first amp bench ran with `reltol=1e-4` and a 2 ps step ceiling, and one run at typical passed 4 minutes of CPU time before it was stopped.
+
+## Cause
+
+Both settings shorten every step over the whole 240 ns, and the 1 mm switch and the tapered driver dominate each step.
+
+## Fix
+
+The bench uses `method=gear` with the default `reltol` and a 10 ps step ceiling. A 40 ns slice took 18 s instead of 32 s, and a whole run at typical takes about 2.3 minutes of CPU time.
