@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := dialtune_buffer dialtune_driver dialtune_switch dialtune_bank dialtune_detector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic test amp sweep clean
+.PHONY: all deps netlists logic test amp sweep signoff clean
 
 all: netlists logic
 
@@ -31,15 +31,22 @@ build/logic/dialtune_cal.vvp: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s dialtune_cal_cosim -o $@ $(LOGIC_RTL)
 
+# PYTHON
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
 # CHECKS
-test:
+test: deps
 	python3 -m pytest -q tests
 
-amp: all
+amp: deps all
 	signoff sim signoff/dialtune.toml amp --corner typical --samples 0 --at vdd=0.8
 
-sweep: all
+sweep: deps all
 	signoff sim benches/code_sweep.toml code_sweep --corner typical --samples 0
+
+signoff: deps all
+	signoff run signoff/dialtune.toml
 
 clean:
 	rm -rf build

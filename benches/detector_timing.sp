@@ -17,7 +17,9 @@ xstrn strobe strobein 0 0 sg13_hv_nmos w=10u l=0.45u ng=4 as=2.4p ad=1.9p ps=20.
 
 * DRAIN
 * The drain falls at 5 V/ns through 0 V at tzero and is held at -0.6 V after the ramp.
-vdrain drainsrc 0 pwl(0 {vstart} {tzero-vstart/5e9} {vstart} {tzero+vstart/5e9} {-vstart})
+* It starts from 0 V and rises to vstart in the first nanosecond, because the operating point with the drain
+* at +0.6 V does not converge at ss and -40 C.
+vdrain drainsrc 0 pwl(0 0 0.2n 0 0.7n {vstart} {tzero-vstart/5e9} {vstart} {tzero+vstart/5e9} {-vstart})
 rdrain drainsrc drain 10
 
 xdut drain strobe clk decision vdrv vlog 0 dialtune_detector

@@ -254,7 +254,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l45 lab=vdrv}
 C {lab_pin.sym} 2020 30 0 1 {name=l46 lab=strobeb}
 C {lab_pin.sym} 1980 0 0 0 {name=l47 lab=strobe}
 C {lab_pin.sym} 2020 0 0 1 {name=l48 lab=vdrv}
-T {skewed up: strobeb must rise fast on the strobe fall; 3 um NMOS so the reset starts early enough at ss, 105 C} 1940 -75 0 0 0.16 0.16 {}
+T {skewed up for a fast strobeb rise, 3 um NMOS starts the reset in time at ss and 105 C} 1940 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 260 0 0 {name=M4
 l=0.45u
 w=3u

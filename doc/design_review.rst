@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it, and a second review of the plan followed. The table keeps one line for each finding that held, with the fix and the run that covers it. Runs marked *not made yet* are still open in ``signoff/pending`` or in the crossings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Latch timed off the gate
+     - A strobe inverter tripping at the switch threshold adds 70 to 130 ps, while Ron C collapses the drain in 7 to 14 ps, so the latch sees its own offset.
+     - Serious
+     - The strobe is a vdrv-domain replica of the third driver stage followed by two sg13_hv inverters, and the detector samples on a track-and-hold opened by the strobe itself.
+     - amp bench ``strobe_lead_ps`` and ``von_ratio`` at every corner. A project row on the lead is not written yet, because the lead that gives zero error differs by corner (see the slow_hot line below).
+   * - Timing line of the turn-on budget too small
+     - The drain still falls at 3 to 5 V/ns at turn-on, so 50 ps of early sampling reads about 230 mV.
+     - Serious
+     - Budget counts 5 mV/ps and a 0 to 10 ps window.
+     - ``turn_on_voltage`` and ``turn_on_voltage_mismatch``, amp bench, every corner.
+   * - Corners never split vdrv from vlog
+     - ss, -40 C, vdrv 2.2 V, vlog 1.08 V: a bank level shifter can stick.
+     - Serious
+     - Level shifters with 4 um hv pull-downs against 1/1 um hv pull-ups. The strobe stays in the vdrv domain.
+     - Bank and detector runs at both split crossings: *not made yet* for the bank.
+   * - Search starts while the buffer settles
+     - Duty near 45% at the first tick moves the optimum by 4 to 5 steps.
+     - Moderate
+     - 3 idle ticks, reset released at the end of the ramp.
+     - ``buffer_startup`` (15 ns at typical) and ``calibration_cycles`` (10) at every corner.
+   * - NAND latch after a PMOS-input StrongARM
+     - Both outputs reset low, so a NAND latch reads 1 on every tick and the code ends at 0.
+     - Moderate
+     - NOR SR latch, decision 1 when the divided drain is above ground.
+     - ``detector_polarity`` (project rows ``detector_polarity_positive`` and ``detector_polarity_negative``).
+   * - Output power at slow_hot did not close
+     - With wcs capacitors and slow edges the plan's R of 20 ohm gave 3.8 to 4.2 dBm.
+     - Serious
+     - R of 16 ohm, bank branches of Q about 30, final stage edges near 150 ps.
+     - ``pout_slow_hot`` and ``function_corners``: 4.94 dBm in one amp run at slow_hot.
+   * - Slow gate edges stretch conduction
+     - The switch conducts above 0.62 V, below mid-swing, so slow edges give more than 50%.
+     - Serious
+     - The final stage is skewed (520/260 um) and the front of the chain has a fanout near 2.2.
+     - Project row ``driver_duty`` (45 to 55%) at every corner, and ``second_harmonic``.
+   * - Series capacitor decides whether a zero crossing exists
+     - fast_cold with bcs capacitors and Cs near zero slope: no zero crossing for any shunt C.
+     - Serious
+     - Cs keeps a falling-drain crossing. With the loaded Q raised to 4, Cs is 3.09 pF at the same excess reactance.
+     - Code sweep at typical (``make sweep``). The sweeps at the other corners and crossings are *not made yet*.
+   * - CI over 30 minutes on 2 cores
+     - 20 amp runs of 5 minutes each.
+     - Moderate
+     - 240 ns transient, default reltol with gear, 1 mm switch in 40 fingers.
+     - CPU time of each amp run, read from the sign-off logs: about 2.3 minutes at typical.
+   * - Latch sampling instant moves with vlog (second review, case 1)
+     - vdrv at 1.8 V and vlog from 1.08 to 1.32 V moves a vlog-supplied tail's turn-on by 240 mV, about 33 ps.
+     - Serious
+     - Track-and-hold switches gated by the vdrv-domain strobe fix the sampling instant, and the latch decides afterwards on the held values.
+     - Project row ``detector_vlog_shift`` (within 5 ps): 2.4 ps at typical. The split crossings are run once outside CI (doc/detector.md).
+   * - Strobe polarity and lead (second review, case 2)
+     - A replica of the final stage rises with the gate, so a PMOS-input latch would evaluate at turn-off.
+     - Serious
+     - The strobe has the polarity of the third stage's output and falls near turn-on. Its lead over the gate is set from the detector's sampling delay.
+     - amp bench ``strobe_lead_ps`` (-62 ps at typical, -76 ps at slow_hot) and ``von_ratio``.
+   * - Driver too slow at slow_hot (found here)
+     - With a taper of 4 and a 2:1 PMOS ratio, the third stage never fell at slow_hot and the gate stayed low.
+     - Serious
+     - Fanout near 2.2 and 3:1 PMOS in the front stages (doc/failures/driver_too_slow.md).
+     - Driver bench at every corner. Its rise at slow_hot (160 ps) still misses the 150 ps project row.
+   * - Sampling early at slow_hot (found here)
+     - At slow_hot the loop settles at code 7 with -0.30 V at turn-on (von_ratio 0.43), because the hold switch lags more than the strobe replica.
+     - Serious
+     - Open. The track-and-hold lag and the strobe delay must track over process and temperature.
+     - ``turn_on_voltage`` at slow_hot, pending.

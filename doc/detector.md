@@ -2,9 +2,11 @@
 
 The detector decides once per carrier cycle whether the switch drain is above or below ground just before the switch turns on. The drain is divided by 4 in a compensated rhigh and cap_cmim divider, and a replica divider from vss gives the reference input the same source impedance. Both divided nodes are tracked onto matched hold capacitors through sg13_hv NMOS switches whose gates are the strobe itself. The strobe is high while the power switch is off, so the hold switches open on its falling edge and the sampling instant is set in the vdrv domain.
 
-A PMOS-input StrongARM on vlog compares the two held voltages. Its tail is an sg13_hv PMOS driven by the strobe, and its four reset NMOS (outputs and legs) are sg13_hv devices driven by a latch clock made from the strobe by two sg13_hv inverters on vdrv. The latch therefore resets while the strobe is high and starts to evaluate about 190 ps after the strobe's falling crossing of 0.7 V, when the hold switches have opened. Both StrongARM outputs reset low, so a NOR SR latch holds the last decision through the reset phase. The decision is 1 when the drain was above ground at the sample.
+A PMOS-input StrongARM on vlog compares the two held voltages. Its tail is an sg13_hv PMOS driven by the strobe, and its four reset NMOS (outputs and legs) are sg13_hv devices driven by a latch clock made from the strobe by two sg13_hv inverters on vdrv. The latch therefore resets while the strobe is high and starts to evaluate about 190 ps after the strobe's falling crossing of 0.7 V, when the hold switches have opened. The reset must start early in the strobe-high phase, because the kickback of the reset edge has to be cleared by tracking before the next sample. The evaluation window is therefore about the strobe-low half period, and the tail is sized so that a 20 mV drain step resolves and sets the SR latch inside it at ss, -40 C and 1.08 V.
 
-`clk` is the strobe brought to vlog with the same polarity, through an sg13_hv inverter on vlog and an lv inverter. It rises about half a carrier period after the latch has evaluated, and the logic's synchroniser samples `decision` on that edge.
+Both StrongARM outputs reset low. Each drives a small inverter, and the inverters set and reset a NAND SR latch that holds the last decision through the reset phase. The inverters keep the latch's load off the StrongARM outputs, and the NAND latch has no series PMOS in its set path. The decision is 1 when the drain was above ground at the sample.
+
+`clk` is the strobe brought to vlog and inverted, through an sg13_hv inverter on vlog and two lv inverters. It rises 180 to 530 ps after the strobe's falling 0.7 V crossing, depending on the corner. The logic's synchroniser samples `decision` on that edge, so it takes the decision of the previous carrier cycle, which settled 690 ps or more before. The decision of the current cycle settles at least 150 ps after the same edge, which is the hold side.
 
 ## Ports
 
@@ -12,7 +14,7 @@ A PMOS-input StrongARM on vlog compares the two held voltages. Its tail is an sg
 |---|---|---|---|
 | drain | in | -0.7 to 3.6 V | switch drain, loaded by about 0.1 pF of divider |
 | strobe | in | vdrv | replica of the final driver stage, high while the switch is off |
-| clk | out | vlog | strobe at vlog level, same polarity |
+| clk | out | vlog | strobe at vlog level, inverted (rises on the strobe's falling edge) |
 | decision | out | vlog | 1 when the drain was above ground at the sample |
 | vdrv | supply | 1.8 to 2.2 V | latch clock inverters |
 | vlog | supply | 1.08 to 1.32 V | StrongARM, SR latch, clk path |
@@ -27,16 +29,18 @@ A PMOS-input StrongARM on vlog compares the two held voltages. Its tail is an sg
 | C2 to C4, C6 to C8 | two 8 x 8 um units and a 2.9 x 2.9 um trim | bottom leg, trimmed with the hold capacitor connected so the ratio is 0.25 at 915 MHz |
 | M1, M2 (hv NMOS) | 4 / 0.45 um | about 550 ohm at a 2 V gate, 25 ps with the hold capacitor |
 | C9, C10 | 5.6 x 5.6 um, 48 fF | hold capacitors, about twice the latch input |
-| M3, M4 | 6 / 1 um hv | first latch clock stage, skewed up because hv PMOS is weak |
+| M3, M4 | 6 / 3 um hv | first latch clock stage, the 3 um NMOS starts the reset early enough at ss and 105 C |
 | M5, M6 | 8 / 4 um hv | second stage, drives the reset gates only |
-| M7 (hv PMOS tail) | 32 / 0.45 um | hv PMOS gives about 11 uA/um at 1.2 V and less than half that at ss and -40 C |
+| M7 (hv PMOS tail) | 48 / 0.45 um | hv PMOS gives about 11 uA/um at 1.2 V and less than half that at ss and -40 C, and 32 um left a 5 mV latch input unresolved at the reset |
 | M8, M9 (lv PMOS input) | 12 / 0.18 um | 2.16 um2 gives 2.1 mV pair sigma at the latch, short L for speed at equal area |
 | M10, M11 / M12, M13 | 4 / 0.13 um lv PMOS, 3 / 0.13 um lv NMOS | regeneration at 1.08 V |
 | M14 to M17 (hv NMOS) | 1.5 / 0.45 um | reset outputs and legs, the leg reset removes the last decision |
 | C11 to C15 | 1.2 x 1.2 um | wire estimates on the legs, outputs and tail, to be dropped once the cell is drawn |
-| M18 to M29 | 0.6 / 0.4 um NOR, 1 / 0.5 um buffers | SR latch, output buffer and a matching dummy on q |
-| M30, M31 | 8 / 1 um hv | clk level stage on vlog, wide PMOS for ss at 1.08 V |
-| M32, M33 | 2 / 1 um lv | clk driver |
+| M18 to M21 | 0.6 / 1 um lv | inverters on the StrongARM outputs, strong pull-down for the set edge |
+| M22 to M29 | 2 um lv, NMOS in series pairs | NAND SR latch, flips before the reset at ss and -40 C |
+| M30 to M33 | 2 / 1 um lv | output buffer on q and a matching dummy on qb |
+| M34, M35 | 4 / 1 um hv | clk level stage on vlog, PMOS held to 4 um to limit the strobe load |
+| M36 to M39 | 1 / 0.5 um and 2 / 1 um lv | two inverters, the second drives the logic's clock tree |
 
 Every MOS has its junction areas written in the schematic, from the kit's own finger geometry.
 
@@ -45,32 +49,49 @@ Every MOS has its junction areas written in the schematic, from the kit's own fi
 Every bench drives `strobe` from an sg13_hv inverter on vdrv (24 / 10 um), itself driven by a 915 MHz trapezoid with 80 ps edges through 50 ohm. The strobe then has 20 to 80% edges of about 60 ps (fall) and 85 ps (rise) into the detector at typical. The drain is fed through 50 ohm (10 ohm in the timing bench), `decision` is loaded by a small lv inverter and 5 fF, and `clk` by an lv inverter and 10 fF.
 
 - `detector_offset` bisects a held drain level between -100 and +100 mV in 7 steps and prints `offset_mv` at the drain, within 0.8 mV. A run that never brackets the flip, or whose measure fails, prints nothing.
-- `detector_polarity` holds the drain at +20 mV and then -20 mV and reads `decision` at the sixth rising edge of `clk`.
-- `detector_timing` drives the drain with a 5 V/ns falling ramp and bisects its zero crossing against the strobe's falling crossing of 0.7 V. `sample_delay_ps` is the effective sampling instant at the corner's vlog (negative means before the 0.7 V crossing), and `sample_shift_ps` is its change from vlog 1.32 V to 1.08 V with vdrv held.
+- `detector_polarity` steps the drain from +20 mV to -20 mV and back in the middle of a tracking phase, four carrier cycles apart. `decision_pos` and `decision_neg` are the levels read at the last `clk` rise before each step. On the first cycle after each step, `decision_margin_ps` is the time from `decision` crossing half of vlog to the `clk` rise that takes it (the one after the next strobe fall), and `decision_hold_ps` is the time from the `clk` rise after the step cycle's own strobe fall to that crossing. Each prints the smaller of the two steps. A held drain cannot show a decision that lags by a cycle or sticks, which is why the drain is stepped.
+- `detector_timing` drives the drain with a 5 V/ns falling ramp and bisects its zero crossing against the strobe's falling crossing of 0.7 V. `sample_delay_ps` is the effective sampling instant at the corner's vlog (negative means before the 0.7 V crossing), and `sample_shift_ps` is its change from vlog 1.32 V to 1.08 V with vdrv held. The drain starts at 0 V and rises to +0.6 V during the first nanosecond, because the operating point with the drain at +0.6 V does not converge at ss and -40 C.
 
 ## Results
 
-All figures are from the schematic netlist, with junction areas and the wire estimates above.
+All figures are from the schematic netlist, with junction areas and the wire estimates above. CPU times are for one ngspice thread.
 
 | Bench | Corner | Figure | Value | CPU time |
 |---|---|---|---|---|
-| detector_offset | typical, no mismatch | offset_mv | 2.3 mV | about 9 s |
-| detector_offset | typical, 3 mismatch samples | offset_mv | -11.7 to 11.7 mV, sigma 13.1 mV | about 9 s each |
-| detector_polarity | typical | decision_pos, decision_neg | 1, 0 | about 11 s |
-| detector_polarity | slow_hot | decision_pos, decision_neg | 1, 0 | about 10 s |
-| detector_polarity | fast_cold | decision_pos, decision_neg | 1, 0 | about 9 s |
-| detector_timing | typical | sample_delay_ps | -50.0 ps | about 58 s |
-| detector_timing | typical | sample_shift_ps | 2.4 ps | |
+| detector_offset | typical, no mismatch | offset_mv | 2.3 mV | 9 s |
+| detector_offset | typical, 8 mismatch samples | offset_mv | -19.5 to 32.0 mV, sigma 20.1 mV | 66 s in all |
+| detector_polarity | typical | decision_pos, decision_neg | 1, 0 | 9 s |
+| detector_polarity | typical | decision_margin_ps, decision_hold_ps | 788 ps, 243 ps | |
+| detector_polarity | slow_hot | decision_pos, decision_neg | 1, 0 | 10 s |
+| detector_polarity | slow_hot | decision_margin_ps, decision_hold_ps | 690 ps, 307 ps | |
+| detector_polarity | slow_cold | decision_pos, decision_neg | 1, 0 | 10 s |
+| detector_polarity | slow_cold | decision_margin_ps, decision_hold_ps | 717 ps, 278 ps | |
+| detector_polarity | fast_cold | decision_pos, decision_neg | 1, 0 | 9 s |
+| detector_polarity | fast_cold | decision_margin_ps, decision_hold_ps | 895 ps, 155 ps | |
+| detector_timing | typical | sample_delay_ps, sample_shift_ps | -48.8 ps, 1.4 ps | 58 s |
+| detector_timing | slow_cold | sample_delay_ps, sample_shift_ps | -51.3 ps, 2.5 ps | 61 s |
+| detector_timing | fast_cold | sample_delay_ps, sample_shift_ps | -29.2 ps, 1.0 ps | 58 s |
+
+The split-supply crossings are not corners of the signoff configuration. We ran them once with the supplies written into copies of the benches, the first at the slow_cold process and temperature and the second on a deck taken from a fast_cold run with the temperature set to 105 C.
+
+| Bench | Crossing | Figure | Value | CPU time |
+|---|---|---|---|---|
+| detector_timing | ss, -40 C, vdrv 2.2 V, vlog 1.08 V | sample_delay_ps, sample_shift_ps | -43.2 ps, 0.5 ps | 58 s |
+| detector_timing | ff, 105 C, vdrv 1.8 V, vlog 1.32 V | sample_delay_ps, sample_shift_ps | -56.7 ps, 2.4 ps | 56 s |
+| detector_polarity | ss, -40 C, vdrv 2.2 V, vlog 1.08 V | decision_margin_ps, decision_hold_ps | 758 ps, 238 ps | 10 s |
+| detector_polarity | ff, 105 C, vdrv 1.8 V, vlog 1.32 V | decision_margin_ps, decision_hold_ps | 828 ps, 218 ps | 9 s |
 
 We also ran a few one-off transients and an AC run outside the benches, at typical unless stated:
-- The divider ratio from the drain to the drain-side hold capacitor while tracking is 0.2500 at 1 MHz, 0.2540 at 100 MHz and 0.2509 at 915 MHz.
-- The detector draws 370 uW from vdrv and vlog with the drain held at 20 mV (190 uW of it from vdrv). The divider's own dissipation from a swinging drain is not included, and is estimated at about 40 uW at a 0.8 V drain supply.
-- The strobe input takes 167 fC on a rising edge, an effective 84 fF at 2.0 V.
-- From the strobe's falling 0.7 V crossing, the StrongARM output reaches 0.6 V after 403 ps at typical, 490 ps at slow_hot, 236 ps at fast_cold and about 700 ps at slow_cold, while `clk` crosses 0.6 V after 709, 806, 648 and 760 ps.
+- The divider ratio from the drain to the drain-side hold capacitor while tracking is 0.2500 at 1 MHz, 0.2540 at 100 MHz and 0.2509 at 915 MHz. This was run before the latch changes, which do not load the divider.
+- The detector draws 420 uW from vdrv and vlog with the drain held at 20 mV (198 uW of it from vdrv). The divider's own dissipation from a swinging drain is not included, and is estimated at about 40 uW at a 0.8 V drain supply.
+- The strobe input takes 218 fC on a rising edge, an effective 109 fF at 2.0 V. The same run on the earlier cell (32 um tail, 8 um clk PMOS, 1 um M4) gives 173 fC, so the strobe load is 26% higher.
+- From the strobe's falling 0.7 V crossing to `decision` crossing half of vlog after a 20 mV drain step, the slower of the two steps takes 594 ps at typical, 880 ps at slow_hot, 904 ps at slow_cold and 376 ps at fast_cold.
 
 ## Open points
 
-- At slow_cold the latch resolves a 20 mV drain step only about 60 ps before `clk` rises, so `decision` can change at the synchroniser's sampling edge. The SAR waits 15 cycles per decision, so it then takes the same decision one cycle later, but the margin is not met. The hv PMOS tail and the lv NMOS threshold at -40 C and 1.08 V set this limit.
+- The strobe load rose from 173 fC to 218 fC per rising edge, mostly from the 48 um tail. The replica chain was sized against the earlier load, so the strobe's falling edge and the strobe lead in the amp bench must be checked again. sample_delay_ps at typical moved from -50.0 ps to -48.8 ps on the same bench, which is one step of its search.
+- At ss and -40 C, qb has risen to about 80% of vlog when the StrongARM's outputs start to reset, and q completes its fall during the reset. A smaller drain step, or a mismatch sample whose offset cancels most of the step, can leave the decision to the next cycle there.
+- The offset sigma over 8 samples is 20.1 mV at the drain, inside the specification's 25 mV but well above the 12 mV design target. The earlier cell gives 18.7 mV on the same 8 samples, so the input pair and the divider, not the latch changes, set it.
 - The hold capacitor is about twice the latch input capacitance. Kickback from the latch reaches about 100 mV on the held node after regeneration and is cleared in the next tracking phase.
 - The offset bench holds the drain at DC, so divider decompensation and the sampling instant are not part of `offset_mv`.
-- The timing bench has been run at typical only, and none of the benches has been run at the split-supply crossings yet.
+- sample_delay_ps spans -29 to -57 ps over the corners and crossings above. The replica chain has to absorb this spread to keep the sample 0 to 10 ps ahead of the switch gate.
