@@ -28,7 +28,8 @@ xthreshold dth gth 0 dialtune_switch
 vdth dth 0 0.1
 vgth gth 0 pwl(0 0 240n 1.5)
 
-.options method=gear
+* Trapezoidal integration: gear stopped on a too-small step at fast_cold just after reset.
+.options method=trap
 .control
 save v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0) v(gth) i(vdth)
 tran 10p 240n

@@ -14,8 +14,11 @@ xstrp strobe strobein vdrv vdrv sg13_hv_pmos w=24u l=0.45u ng=6 as=4.08p ad=3.42
 xstrn strobe strobein 0 0 sg13_hv_nmos w=10u l=0.45u ng=4 as=2.4p ad=1.9p ps=20.2u pd=11.52u
 
 * DRAIN
+* While the switch is off the drain rises to about 3.5 times vdd and comes back, so the held
+* level is reached through the divider and track-and-hold as in the amplifier.
 vdrain drainsrc 0 {vdrain}
-rdrain drainsrc drain 50
+vswing drainswing drainsrc pulse(0 {3.5*vdd} 0.76n 180p 180p 20p {period})
+rdrain drainswing drain 50
 
 xdut drain strobe clk decision vdrv vlog 0 dialtune_detector
 

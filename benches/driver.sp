@@ -3,9 +3,11 @@
 .include spice/dialtune_load.spice
 
 * SUPPLIES
-vvdd vdd 0 {vdd}
-vvdrv vdrv 0 {vdrv}
-vvlog vlog 0 {vlog}
+* The rails ramp in 10 ns as in the amplifier, because the operating point of the held
+* detector latch does not always converge with the supplies on at t = 0.
+vvdd vdd 0 pwl(0 0 10n {vdd})
+vvdrv vdrv 0 pwl(0 0 10n {vdrv})
+vvlog vlog 0 pwl(0 0 10n {vlog})
 
 * CARRIER
 vcarrier source 0 pulse(0 1.2 0 80p 80p 466.5p 1.0929n)
@@ -26,11 +28,12 @@ xthreshold dth gth 0 dialtune_switch
 vdth dth 0 0.1
 vgth gth 0 0
 
-.options method=gear
+.options method=trap
 .control
 dc vgth 0 1.5 5m
 write vth.raw v(gth) i(vdth)
-tran 10p 70n
-write driver.raw v(gate) v(strobe) v(vdrv) v(drain) v(rfout) i(vvdd) i(vvdrv) v(carrier) v(xdriver.n1) v(xdriver.n2) v(xdriver.n3) v(xbuffer.bias) v(xdriver.replica) v(xdriver.replica_n)
+save v(gate) v(strobe) v(vdrv)
+tran 10p 80n
+write driver.raw v(gate) v(strobe) v(vdrv)
 .endc
 .end

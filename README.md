@@ -3,17 +3,17 @@
 dialtune is a class E power amplifier for the 915 MHz ISM band on IHP SG13G2 that tunes its own shunt capacitance each time it wakes. A zero-voltage detector samples the switch drain just before turn-on, and a successive-approximation loop sets a 5-bit capacitor bank until the drain is near 0 V at that instant. It delivers at least 4 dBm into 50 ohm from a 0.7 to 0.9 V drain supply.
 
 ```
-                 vdrv                                           vdd
-                  |                                              |
- rfin --[buffer]--[driver]--gate--+                           [Lch]
-  (Cc, Rf)          |             |                              |
-                 strobe       [switch]---drain--------+--------+--[Ls]--[Cs]--+-- rfout
-                    |             |                   |        |              |
-                    v            vss               [bank]   [detector]       [Cp]
-               [detector]                             ^     |       |         |
-                                                      |  decision  clk       vss
-                                                      |     |       |
-                                                   code[4:0] <-[dialtune_cal]
+                vdrv                                   vdd
+                 |                                      |
+ rfin --[buffer]--[driver]--gate--[switch]            [Lch]
+                     |               |                  |
+                  strobe           drain----------------+--[Ls]--[Cs]--+-- rfout (50 ohm)
+                     |               |                  |              |
+                     +------>[detector]               [bank]         [Cp]
+                             |        |                 ^              |
+                         decision    clk                |             vss
+                             |        |                 |
+                             +--->[dialtune_cal]--code[4:0]
 ```
 
 The buffer, driver, switch, bank and detector are xschem schematics in `xschem/`. The load network and the top level are SPICE in `spice/`, and the calibration logic is SystemVerilog in `rtl/`, run inside ngspice through d_cosim and Icarus Verilog.
