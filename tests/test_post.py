@@ -120,18 +120,6 @@ def test_amp_reads_ascii_and_sweep_name(tmp_path):
     assert figures["code"] == 22
 
 
-@pytest.mark.parametrize("vector", ["v(code2)", "i(vvlog)", "v(done)"])
-def test_amp_missing_vector_fails(tmp_path, vector):
-    vectors = amp_vectors()
-    del vectors[vector]
-    write_raw(tmp_path / "amp.raw", vectors, binary=True)
-    write_threshold(tmp_path)
-    result, figures = run("dialtune.amp", tmp_path)
-    assert result.returncode != 0
-    assert vector in result.stderr
-    assert figures == {}
-
-
 def test_amp_missing_threshold_sweep_fails(tmp_path):
     write_raw(tmp_path / "amp.raw", amp_vectors(), binary=True)
     result, figures = run("dialtune.amp", tmp_path)
@@ -140,25 +128,34 @@ def test_amp_missing_threshold_sweep_fails(tmp_path):
     assert figures == {}
 
 
-def test_amp_without_done_fails(tmp_path):
-    vectors = amp_vectors()
+def no_done(vectors):
     vectors["v(done)"] = np.zeros_like(vectors["time"])
-    write_raw(tmp_path / "amp.raw", vectors, binary=True)
-    write_threshold(tmp_path)
-    result, figures = run("dialtune.amp", tmp_path)
-    assert result.returncode != 0
-    assert "done never rises" in result.stderr
-    assert figures == {}
 
 
-def test_amp_swapped_supply_sign_fails(tmp_path):
-    vectors = amp_vectors()
+def swapped_drain_current(vectors):
     vectors["i(vvdd)"] = -vectors["i(vvdd)"]
+
+
+def dropped(name):
+    def damage(vectors):
+        del vectors[name]
+    return damage
+
+
+@pytest.mark.parametrize("damage, message", [(dropped("v(code2)"), "v(code2)"),
+                                             (dropped("i(vvlog)"), "i(vvlog)"),
+                                             (dropped("v(done)"), "v(done)"),
+                                             (no_done, "done never rises"),
+                                             (swapped_drain_current, "current sign")])
+def test_amp_bad_record_fails(tmp_path, damage, message):
+    vectors = amp_vectors()
+    damage(vectors)
     write_raw(tmp_path / "amp.raw", vectors, binary=True)
     write_threshold(tmp_path)
     result, figures = run("dialtune.amp", tmp_path)
     assert result.returncode != 0
-    assert "current sign" in result.stderr
+    assert message in result.stderr
+    assert figures == {}
 
 
 def test_amp_truncated_record_fails(amp_folder, tmp_path):
