@@ -34,16 +34,17 @@ cwire_clk clk 0 10f
 .save v(clk) v(decision) v(vlog)
 
 .control
-* The interval starts at +-100 mV and is halved 7 times, so the answer is within 0.8 mV.
-let low = -0.1
-let high = 0.1
+* The interval starts at +-250 mV, wide enough for the swing's settling residue plus mismatch,
+* and is halved 8 times, so the answer is within 1 mV.
+let low = -0.25
+let high = 0.25
 let step = 0
 let failed = 0
-while step < 7
+while step < 8
   let middle = (low + high) / 2
   alterparam vdrain = $&middle
   reset
-  tran 20p 5n
+  tran 20p 4.5n
   let level_at_clk = -1
   let half = v(vlog)[0] / 2
   meas tran tsample when v(clk)=$&half rise=4
@@ -62,8 +63,8 @@ end
 
 * An answer at either end of the interval means the flip was never bracketed.
 if failed eq 0
-  if low gt -0.1
-    if high lt 0.1
+  if low gt -0.25
+    if high lt 0.25
       let offset_mv = 1000 * (low + high) / 2
       print offset_mv
     end

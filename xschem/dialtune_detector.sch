@@ -460,6 +460,35 @@ C {lab_pin.sym} 3220 750 0 1 {name=l101 lab=legr}
 C {lab_pin.sym} 3220 810 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 3180 780 0 0 {name=l103 lab=latchclk}
 C {lab_pin.sym} 3220 780 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1040 0 0 {name=M40
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+}
+C {lab_pin.sym} 3220 1010 0 1 {name=l389 lab=outd}
+C {lab_pin.sym} 3220 1070 0 1 {name=l390 lab=outr}
+C {lab_pin.sym} 3180 1040 0 0 {name=l391 lab=latchclk}
+C {lab_pin.sym} 3220 1040 0 1 {name=l392 lab=vss}
+T {equalizers: the reset alone leaves the last winner high at ss and 105 C} 3140 965 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1300 0 0 {name=M41
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+}
+C {lab_pin.sym} 3220 1270 0 1 {name=l393 lab=legd}
+C {lab_pin.sym} 3220 1330 0 1 {name=l394 lab=legr}
+C {lab_pin.sym} 3180 1300 0 0 {name=l395 lab=latchclk}
+C {lab_pin.sym} 3220 1300 0 1 {name=l396 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=C11
 model=cap_cmim
 w=1.2u

@@ -4,6 +4,8 @@ The detector decides once per carrier cycle whether the switch drain is above or
 
 A PMOS-input StrongARM on vlog compares the two held voltages. Its tail is an sg13_hv PMOS driven by the strobe, and its four reset NMOS (outputs and legs) are sg13_hv devices driven by a latch clock made from the strobe by two sg13_hv inverters on vdrv. The latch therefore resets while the strobe is high and starts to evaluate about 190 ps after the strobe's falling crossing of 0.7 V, when the hold switches have opened. The reset must start early in the strobe-high phase, because the kickback of the reset edge has to be cleared by tracking before the next sample. The evaluation window is therefore about the strobe-low half period, and the tail is sized so that a 20 mV drain step resolves and sets the SR latch inside it at ss, -40 C and 1.08 V.
 
+Two more sg13_hv NMOS on the latch clock short the outputs to each other and the legs to each other during the reset. They are needed because the reset devices alone do not clear the last decision at ss and 105 C. The tail is still charged when the reset starts, and it drains through the winning side, whose cross-coupled PMOS is held on by the losing output at ground. The winning output then stayed at up to 1.27 V through the reset at vlog 1.32 V. Once the strobe fell and the tail turned on, that residue regenerated toward the last decision before the reset released, so a held input of -20 mV still read 1. This appeared as a 20 ps move of the sampling instant between vlog 1.08 V and 1.32 V. With the equalizers the residue is common mode and the move is below 1 ps at every corner.
+
 Both StrongARM outputs reset low. Each drives a small inverter, and the inverters set and reset a NAND SR latch that holds the last decision through the reset phase. The inverters keep the latch's load off the StrongARM outputs, and the NAND latch has no series PMOS in its set path. The decision is 1 when the drain was above ground at the sample.
 
 `clk` is the strobe brought to vlog and inverted, through an sg13_hv inverter on vlog and two lv inverters. It rises 180 to 530 ps after the strobe's falling 0.7 V crossing, depending on the corner. The logic's synchroniser samples `decision` on that edge, so it takes the decision of the previous carrier cycle, which settled 690 ps or more before. The decision of the current cycle settles at least 150 ps after the same edge, which is the hold side.
@@ -35,6 +37,7 @@ Both StrongARM outputs reset low. Each drives a small inverter, and the inverter
 | M8, M9 (lv PMOS input) | 12 / 0.18 um | 2.16 um2 gives 2.1 mV pair sigma at the latch, short L for speed at equal area |
 | M10, M11 / M12, M13 | 4 / 0.13 um lv PMOS, 3 / 0.13 um lv NMOS | regeneration at 1.08 V |
 | M14 to M17 (hv NMOS) | 1.5 / 0.45 um | reset outputs and legs, the leg reset removes the last decision |
+| M40, M41 (hv NMOS) | 1.5 / 0.45 um | output and leg equalizers, same size as the resets |
 | C11 to C15 | 1.2 x 1.2 um | wire estimates on the legs, outputs and tail, to be dropped once the cell is drawn |
 | M18 to M21 | 0.6 / 1 um lv | inverters on the StrongARM outputs, strong pull-down for the set edge |
 | M22 to M29 | 2 um lv, NMOS in series pairs | NAND SR latch, flips before the reset at ss and -40 C |
@@ -48,31 +51,37 @@ Every MOS has its junction areas written in the schematic, from the kit's own fi
 
 Every bench drives `strobe` from an sg13_hv inverter on vdrv (24 / 10 um), itself driven by a 915 MHz trapezoid with 80 ps edges through 50 ohm. The strobe then has 20 to 80% edges of about 60 ps (fall) and 85 ps (rise) into the detector at typical. The drain is fed through 50 ohm (10 ohm in the timing bench), `decision` is loaded by a small lv inverter and 5 fF, and `clk` by an lv inverter and 10 fF.
 
-- `detector_offset` bisects a held drain level between -100 and +100 mV in 7 steps and prints `offset_mv` at the drain, within 0.8 mV. A run that never brackets the flip, or whose measure fails, prints nothing.
+- `detector_offset` bisects a held drain level between -250 and +250 mV in 8 steps and prints `offset_mv` at the drain, within 1 mV. During every switch-off half period a pulse in series with the held level swings the drain to about 3.5 vdd and back, so the held level is reached through the divider and the track-and-hold as in the amplifier. A run that never brackets the flip, or whose measure fails, prints nothing. The interval was widened from +-100 mV because 6 of the 120 mismatch runs of the whole signoff run never bracketed the flip once the swing was added.
 - `detector_polarity` steps the drain from +20 mV to -20 mV and back in the middle of a tracking phase, four carrier cycles apart. `decision_pos` and `decision_neg` are the levels read at the last `clk` rise before each step. On the first cycle after each step, `decision_margin_ps` is the time from `decision` crossing half of vlog to the `clk` rise that takes it (the one after the next strobe fall), and `decision_hold_ps` is the time from the `clk` rise after the step cycle's own strobe fall to that crossing. Each prints the smaller of the two steps. A held drain cannot show a decision that lags by a cycle or sticks, which is why the drain is stepped.
 - `detector_timing` drives the drain with a 5 V/ns falling ramp and bisects its zero crossing against the strobe's falling crossing of 0.7 V. `sample_delay_ps` is the effective sampling instant at the corner's vlog (negative means before the 0.7 V crossing), and `sample_shift_ps` is its change from vlog 1.32 V to 1.08 V with vdrv held. The drain starts at 0 V and rises to +0.6 V during the first nanosecond, because the operating point with the drain at +0.6 V does not converge at ss and -40 C.
 
 ## Results
 
-All figures are from the schematic netlist, with junction areas and the wire estimates above. CPU times are for one ngspice thread.
+All figures are from the schematic netlist, with junction areas and the wire estimates above, and with the equalizers unless stated. CPU times are for one ngspice thread.
 
 | Bench | Corner | Figure | Value | CPU time |
 |---|---|---|---|---|
-| detector_offset | typical, no mismatch | offset_mv | 2.3 mV | 9 s |
-| detector_offset | typical, 8 mismatch samples | offset_mv | -19.5 to 32.0 mV, sigma 20.1 mV | 66 s in all |
-| detector_polarity | typical | decision_pos, decision_neg | 1, 0 | 9 s |
-| detector_polarity | typical | decision_margin_ps, decision_hold_ps | 788 ps, 243 ps | |
-| detector_polarity | slow_hot | decision_pos, decision_neg | 1, 0 | 10 s |
-| detector_polarity | slow_hot | decision_margin_ps, decision_hold_ps | 690 ps, 307 ps | |
-| detector_polarity | slow_cold | decision_pos, decision_neg | 1, 0 | 10 s |
-| detector_polarity | slow_cold | decision_margin_ps, decision_hold_ps | 717 ps, 278 ps | |
-| detector_polarity | fast_cold | decision_pos, decision_neg | 1, 0 | 9 s |
-| detector_polarity | fast_cold | decision_margin_ps, decision_hold_ps | 895 ps, 155 ps | |
-| detector_timing | typical | sample_delay_ps, sample_shift_ps | -48.8 ps, 1.4 ps | 58 s |
-| detector_timing | slow_cold | sample_delay_ps, sample_shift_ps | -51.3 ps, 2.5 ps | 61 s |
-| detector_timing | fast_cold | sample_delay_ps, sample_shift_ps | -29.2 ps, 1.0 ps | 58 s |
+| detector_offset | typical, no mismatch | offset_mv | 28.3 mV | 12 s |
+| detector_offset | slow_hot, no mismatch | offset_mv | 32.2 mV | 10 s |
+| detector_offset | slow_cold, no mismatch | offset_mv | 22.5 mV | 10 s |
+| detector_offset | typical, 30 mismatch samples | offset_mv | -8.8 to 96.7 mV, mean 31.8 mV, sigma 25.5 mV | 319 s in all |
+| detector_offset | fast_cold, 30 mismatch samples | offset_mv | -38.1 to 112.3 mV, mean 20.9 mV, sigma 35.8 mV | 407 s in all |
+| detector_polarity | typical | decision_pos, decision_neg | 1, 0 | 8 s |
+| detector_polarity | typical | decision_margin_ps, decision_hold_ps | 763 ps, 268 ps | |
+| detector_polarity | slow_hot | decision_pos, decision_neg | 1, 0 | 8 s |
+| detector_polarity | slow_hot | decision_margin_ps, decision_hold_ps | 664 ps, 335 ps | |
+| detector_polarity | slow_cold | decision_pos, decision_neg | 1, 0 | 8 s |
+| detector_polarity | slow_cold | decision_margin_ps, decision_hold_ps | 694 ps, 297 ps | |
+| detector_polarity | fast_cold | decision_pos, decision_neg | 1, 0 | 8 s |
+| detector_polarity | fast_cold | decision_margin_ps, decision_hold_ps | 874 ps, 176 ps | |
+| detector_timing | typical | sample_delay_ps, sample_shift_ps | -47.7 ps, 0.2 ps | 73 s |
+| detector_timing | slow_hot | sample_delay_ps, sample_shift_ps | -84.6 ps, 0.3 ps | 74 s |
+| detector_timing | slow_cold | sample_delay_ps, sample_shift_ps | -51.3 ps, 0.1 ps | 66 s |
+| detector_timing | fast_cold | sample_delay_ps, sample_shift_ps | -29.2 ps, 1.0 ps | 67 s |
 
-The split-supply crossings are not corners of the signoff configuration. We ran them once with the supplies written into copies of the benches, the first at the slow_cold process and temperature and the second on a deck taken from a fast_cold run with the temperature set to 105 C.
+Without the equalizers, detector_timing gave -85.7 ps and 20.2 ps at slow_hot. The same 30 mismatch samples gave a sigma of 24.8 mV at typical and 28.9 mV at fast_cold, where one sample never bracketed the flip within +-100 mV and is left out. Over the 29 fast_cold samples that both cells bracket, the equalizers raise the sigma from 28.9 to 31.9 mV.
+
+The split-supply crossings are not corners of the signoff configuration. We ran them on the cell without the equalizers, with the supplies written into copies of the benches, the first at the slow_cold process and temperature and the second on a deck taken from a fast_cold run with the temperature set to 105 C.
 
 | Bench | Crossing | Figure | Value | CPU time |
 |---|---|---|---|---|
@@ -83,15 +92,17 @@ The split-supply crossings are not corners of the signoff configuration. We ran 
 
 We also ran a few one-off transients and an AC run outside the benches, at typical unless stated:
 - The divider ratio from the drain to the drain-side hold capacitor while tracking is 0.2500 at 1 MHz, 0.2540 at 100 MHz and 0.2509 at 915 MHz. This was run before the latch changes, which do not load the divider.
-- The detector draws 420 uW from vdrv and vlog with the drain held at 20 mV (198 uW of it from vdrv). The divider's own dissipation from a swinging drain is not included, and is estimated at about 40 uW at a 0.8 V drain supply.
-- The strobe input takes 218 fC on a rising edge, an effective 109 fF at 2.0 V. The same run on the earlier cell (32 um tail, 8 um clk PMOS, 1 um M4) gives 173 fC, so the strobe load is 26% higher.
-- From the strobe's falling 0.7 V crossing to `decision` crossing half of vlog after a 20 mV drain step, the slower of the two steps takes 594 ps at typical, 880 ps at slow_hot, 904 ps at slow_cold and 376 ps at fast_cold.
+- The detector draws 420 uW from vdrv and vlog with the drain held at 20 mV (198 uW of it from vdrv), on the cell without the equalizers. The divider's own dissipation from a swinging drain is not included, and is estimated at about 40 uW at a 0.8 V drain supply.
+- The strobe input charge, integrated over 250 ps either side of the strobe's 0.9 V crossing with the benches' strobe inverter, is 203.6 fC on the rising edge and 199.9 fC on the falling edge. The cell without the equalizers gives 205.9 fC and 200.9 fC in the same run. An earlier run with another integration window gave 218 fC for that cell.
+- From the strobe's falling 0.7 V crossing to `decision` crossing half of vlog after a 20 mV drain step (settle_fall_ps and settle_rise_ps of detector_polarity), the slower of the two steps takes 619 ps at typical, 906 ps at slow_hot, 926 ps at slow_cold and 397 ps at fast_cold.
+- At slow_hot and vlog 1.08 V, with the drain crossing zero 96 ps before the strobe's 0.7 V crossing, both hold nodes are pulled about 0.15 V below ground as the strobe falls and the tail discharges, and both taps sit 40 to 55 mV above their DC level before the ramp. This was run on the cell without the equalizers.
 
 ## Open points
 
-- The strobe load rose from 173 fC to 218 fC per rising edge, mostly from the 48 um tail. The replica chain was sized against the earlier load, so the strobe's falling edge and the strobe lead in the amp bench must be checked again. sample_delay_ps at typical moved from -50.0 ps to -48.8 ps on the same bench, which is one step of its search.
+- The offset sigma misses the specification's 25 mV by 0.5 mV at typical (25.5 mV) and by 10.8 mV at fast_cold (35.8 mV). The means are 31.8 mV and 20.9 mV, mostly the settling residue of the drain swing. The input pair alone gives about 8.4 mV at the drain, so the divider, the hold switches and the swing's residue set most of the spread. Several samples land on the same bisection value (43.9 mV in 7 of 30 at typical), which points to a decision that does not change smoothly with the held level. This has not been traced.
+- The equalizers raise the sigma at fast_cold by about 3 mV on the same samples. A version with the output equalizer alone has not been run.
+- sample_delay_ps is -84.6 ps at slow_hot against -29 to -57 ps elsewhere, and the equalizers moved it by 1 ps, so the early sample there comes from the track-and-hold and the divider rather than from the latch. The replica chain has to absorb the whole spread to keep the sample 0 to 10 ps ahead of the switch gate.
+- The equalizers leave the strobe load within 1% of the cell before them, but that cell was already 26% above the cell with the 32 um tail (218 fC against 173 fC in the earlier run), for which the replica chain was sized. The strobe's falling edge and the strobe lead in the amp bench must be checked again.
 - At ss and -40 C, qb has risen to about 80% of vlog when the StrongARM's outputs start to reset, and q completes its fall during the reset. A smaller drain step, or a mismatch sample whose offset cancels most of the step, can leave the decision to the next cycle there.
-- The offset sigma over 8 samples is 20.1 mV at the drain, inside the specification's 25 mV but well above the 12 mV design target. The earlier cell gives 18.7 mV on the same 8 samples, so the input pair and the divider, not the latch changes, set it.
 - The hold capacitor is about twice the latch input capacitance. Kickback from the latch reaches about 100 mV on the held node after regeneration and is cleared in the next tracking phase.
-- The offset bench holds the drain at DC, so divider decompensation and the sampling instant are not part of `offset_mv`.
-- sample_delay_ps spans -29 to -57 ps over the corners and crossings above. The replica chain has to absorb this spread to keep the sample 0 to 10 ps ahead of the switch gate.
+- The split-supply crossings and the power figure have not been rerun with the equalizers.
