@@ -191,28 +191,28 @@ T {replica bottom trim} 1140 705 0 0 0.16 0.16 {}
 T {TRACK AND HOLD} 1300 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M1
 l=0.45u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u
+as=2.28p ad=1.52p ps=14.28u pd=9.52u
 }
 C {lab_pin.sym} 1620 -30 0 1 {name=l33 lab=tapd}
 C {lab_pin.sym} 1620 30 0 1 {name=l34 lab=held}
 C {lab_pin.sym} 1580 0 0 0 {name=l35 lab=strobe}
 C {lab_pin.sym} 1620 0 0 1 {name=l36 lab=vss}
-T {hold switch: about 550 ohm at 2 V gate, 25 ps with the hold cap} 1540 -75 0 0 0.16 0.16 {}
+T {hold switch 8 um: about 280 ohm at 2 V gate, so its lag and its spread over corners stay small} 1540 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 260 0 0 {name=M2
 l=0.45u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u
+as=2.28p ad=1.52p ps=14.28u pd=9.52u
 }
 C {lab_pin.sym} 1620 230 0 1 {name=l37 lab=tapr}
 C {lab_pin.sym} 1620 290 0 1 {name=l38 lab=holdr}

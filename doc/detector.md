@@ -29,7 +29,7 @@ Both StrongARM outputs reset low. Each drives a small inverter, and the inverter
 | R1 to R8 (rhigh) | 1 x 8 um units, about 11.5 kohm each | three over one gives 1:4 from identical units, 46 kohm keeps the drain's DC load small |
 | C1, C5 (cap_cmim) | 8 x 8 um, 97 fF | top leg, sets the drain load near 0.1 pF |
 | C2 to C4, C6 to C8 | two 8 x 8 um units and a 2.9 x 2.9 um trim | bottom leg, trimmed with the hold capacitor connected so the ratio is 0.25 at 915 MHz |
-| M1, M2 (hv NMOS) | 4 / 0.45 um | about 550 ohm at a 2 V gate, 25 ps with the hold capacitor |
+| M1, M2 (hv NMOS) | 8 / 0.45 um | about 280 ohm at a 2 V gate, so the hold lag and its spread over corners stay small (a 4 um switch sampled 85 ps ahead of the strobe at slow_hot) |
 | C9, C10 | 5.6 x 5.6 um, 48 fF | hold capacitors, about twice the latch input |
 | M3, M4 | 6 / 3 um hv | first latch clock stage, the 3 um NMOS starts the reset early enough at ss and 105 C |
 | M5, M6 | 8 / 4 um hv | second stage, drives the reset gates only |
