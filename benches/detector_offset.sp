@@ -4,8 +4,10 @@
 .param period=1.0929n
 
 * SUPPLIES
-vdrv vdrv 0 {vdrv}
-vlog vlog 0 {vlog}
+* The rails ramp in 100 ps, because the operating point with a mismatched latch already
+* powered does not always converge at slow_cold.
+vdrv vdrv 0 pwl(0 0 100p {vdrv})
+vlog vlog 0 pwl(0 0 100p {vlog})
 
 * STROBE REPLICA
 vcarrier carrier 0 pulse(0 {vdrv} 0.2n 80p 80p {period/2-80p} {period})
@@ -46,7 +48,7 @@ while step < 8
   reset
   tran 20p 4.5n
   let level_at_clk = -1
-  let half = v(vlog)[0] / 2
+  let half = v(vlog)[length(v(vlog)) - 1] / 2
   meas tran tsample when v(clk)=$&half rise=4
   meas tran level_at_clk find v(decision) at=tsample
   if level_at_clk lt -0.5

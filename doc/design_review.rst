@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - With wcs capacitors and slow edges the plan's R of 20 ohm gave 3.8 to 4.2 dBm.
      - Serious
      - R of 16 ohm, bank branches of Q about 30, final stage edges near 150 ps.
-     - ``pout_slow_hot`` and ``function_corners``: 4.94 dBm in one amp run at slow_hot.
+     - ``pout_slow_hot`` and ``function_corners``: 4.64 dBm at slow_hot in the whole sign-off run.
    * - Slow gate edges stretch conduction
      - The switch conducts above 0.62 V, below mid-swing, so slow edges give more than 50%.
      - Serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - vdrv at 1.8 V and vlog from 1.08 to 1.32 V moves a vlog-supplied tail's turn-on by 240 mV, about 33 ps.
      - Serious
      - Track-and-hold switches gated by the vdrv-domain strobe fix the sampling instant, and the latch decides afterwards on the held values.
-     - Project row ``detector_vlog_shift`` (within 5 ps): 2.4 ps at typical. The split crossings are run once outside CI (doc/detector.md).
+     - Project row ``detector_vlog_shift`` (within 5 ps) at every corner. The split crossings were run once outside CI on the cell before the equalizers and wider hold switches (doc/detector.md), and are not rerun yet.
    * - Strobe polarity and lead (second review, case 2)
      - A replica of the final stage rises with the gate, so a PMOS-input latch would evaluate at turn-off.
      - Serious
@@ -73,7 +73,22 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Fanout near 2.2 and 3:1 PMOS in the front stages (doc/failures/driver_too_slow.md).
      - Driver bench at every corner. Its rise at slow_hot (160 ps) still misses the 150 ps project row.
    * - Sampling early at slow_hot (found here)
-     - At slow_hot the loop settles at code 7 with -0.30 V at turn-on (von_ratio 0.43), because the hold switch lags more than the strobe replica.
+     - With 4 um hold switches the detector sampled 85 ps ahead of the strobe at slow_hot against 48 ps at typical, so the loop settled low (drain at -0.18 V at turn-on, von_ratio 0.252).
      - Serious
-     - Open. The track-and-hold lag and the strobe delay must track over process and temperature.
-     - ``turn_on_voltage`` at slow_hot, pending.
+     - Hold switches of 8 um: the sampling delay became 59 ps at slow_hot and 32 ps at typical (detector_timing), and one amp run at slow_hot gave von_ratio 0.049 (doc/failures/strobe_timing.md).
+     - ``turn_on_voltage`` at every corner.
+   * - Latch memory at slow_hot (found here)
+     - At ss, 105 C the weak reset left the last winner's output high, and the latch carried about 20 mV of its previous decision, which moved the sampling instant by 20 ps with vlog.
+     - Serious
+     - Two sg13_hv equalizers on the latch clock across the outputs and the legs.
+     - Project row ``detector_vlog_shift`` at every corner.
+   * - Decision late at the synchroniser (found here)
+     - A NOR latch with stacked PMOS settled 44 ps before its clk edge at typical and missed the edge at slow_cold and slow_hot.
+     - Serious
+     - Input inverters into a NAND SR latch, a stronger tail, and clk taken from the strobe's falling edge.
+     - Project rows ``detector_decision_setup`` and ``detector_decision_hold`` at every corner.
+   * - Offset with a swinging drain (found here)
+     - With the drain swung to 3.5 vdd before each held level, the offset sigma over 30 samples is 29.6 mV at typical and 41.3 mV at fast_cold, against 20 mV (8 samples) with the drain held at DC. The bench reads before the divider's 18 ns resistive time constant has settled.
+     - Serious
+     - Open. The divider's ratio mismatch and its start-up in the bench set most of the spread (doc/detector.md). A settled measurement is not made yet.
+     - ``detector_offset_sigma`` at every corner, pending.

@@ -34,32 +34,34 @@ The buffer, driver, switch, bank and detector are xschem schematics in `xschem/`
 
 ## Results
 
-Every figure below is from the schematic netlists (with junction areas and estimated wire loads), taken by the whole sign-off run (`signoff run signoff/dialtune.toml`) at commit 038213c. The amp bench figures are at each corner's own supply. Nothing is drawn or extracted yet.
+Every figure below is from the schematic netlists (with junction areas and estimated wire loads), taken by the whole sign-off run (`signoff run signoff/dialtune.toml`, run by `.ci/run` on a clean clone) at commit 360671f. The amp bench figures are at each corner's own supply. Nothing is drawn or extracted yet.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Output power, calibrated | at least 4 dBm | 7.82 dBm | 4.83 dBm | 5.56 dBm | 10.32 dBm |
-| Second harmonic | at most -22 dBc at typical | -22.5 dBc | -21.8 dBc | -22.7 dBc | -22.7 dBc |
-| Drain efficiency | at least 35% at 0.8 V | 42.1% | 31.8% at 0.8 V | 40.3% at 0.8 V | 47.7% at 0.8 V |
-| Total DC power | at most 40 mW at typical | 39.0 mW | 25.7 mW | 26.5 mW | 56.0 mW |
-| Output power over all DC power (stretch) | at least 30% at typical | 15.5% | 11.8% | 13.6% | 19.2% |
-| Peak drain voltage at 0.9 V | at most 3.6 V | 2.91 V | 2.74 V | 2.80 V | 2.97 V |
-| Drain voltage at turn-on over vdd | at most 0.25 | 0.013 | 0.252 | 0.075 | 0.010 |
-| Calibrated code | | 15 | 11 | 16 | 15 |
+| Output power, calibrated | at least 4 dBm | 7.75 dBm | 4.64 dBm | 5.41 dBm | 10.35 dBm |
+| Second harmonic | at most -22 dBc at typical | -22.9 dBc | -23.1 dBc | -23.4 dBc | -22.5 dBc |
+| Drain efficiency at 0.8 V | at least 35% | 43.0% | 33.9% | 41.1% | 47.4% |
+| Total DC power | at most 40 mW at typical | 38.6 mW | 24.8 mW | 26.1 mW | 56.4 mW |
+| Output power over all DC power (stretch) | at least 30% at typical | 15.4% | 11.7% | 13.3% | 19.2% |
+| Peak drain voltage at 0.9 V | at most 3.6 V | 2.83 V | 2.55 V | 2.73 V | 3.01 V |
+| Drain voltage at turn-on over vdd | at most 0.25 | 0.131 | 0.049 | 0.132 | 0.043 |
+| Calibrated code | | 17 | 16 | 19 | 14 |
 | Logic cycles to the calibrated code | at most 16 | 10 | 10 | 10 | 10 |
-| Strobe lead over the gate | | -69 ps | -88 ps | -53 ps | -55 ps |
-| Conduction duty (amp bench) | 45 to 55% (own row, driver bench) | 52.4% | 51.4% | 49.8% | 51.8% |
+| Strobe lead over the gate | | -76 ps | -99 ps | -61 ps | -61 ps |
+| Conduction duty (amp bench) | | 52.4% | 51.6% | 49.9% | 51.8% |
+| Conduction duty (driver bench) | 45 to 55% (own row) | 52.4% | 51.6% | 49.9% | 51.8% |
 | Final stage rise, 20 to 80% | at most 150 ps (own row) | 108 ps | 160 ps | 119 ps | 73 ps |
 | Buffer phase margin | at least 45 deg | 70 deg | 74 deg | 55 deg | 69 deg |
 | Buffer settling after the vdrv ramp | at most 50 ns | 14 ns | 14 ns | 19 ns | 12 ns |
-| Detector sampling shift, vlog 1.08 to 1.32 V | within 5 ps (own row) | 1.4 ps | 20.2 ps | 2.5 ps | 1.0 ps |
-| Decision settled before its clk edge | at least 200 ps (own row) | 788 ps | 690 ps | 717 ps | 895 ps |
+| Detector offset sigma, 30 samples | at most 25 mV | 29.6 mV | 25.7 mV | see below | 41.3 mV |
+| Detector sampling shift, vlog 1.08 to 1.32 V | within 5 ps (own row) | -0.1 ps | -0.3 ps | 0.4 ps | 0.8 ps |
+| Decision settled before its clk edge | at least 200 ps (own row) | 757 ps | 640 ps | 663 ps | 869 ps |
 
-The second harmonic and the DC power are limits at typical only, and the efficiency row is judged at 0.8 V at every corner. With 8 mismatch samples at typical the drain at turn-on stays within 0.11 of vdd. The detector offset sigma over 30 samples is not reported yet, because some samples fell outside the bench's search range. One amp run at typical took 148 s of CPU time (ngspice user time, one thread), against a limit of 4 minutes.
+The second harmonic and the DC power are limits at typical only, and the efficiency row is judged at 0.8 V at every corner. The other amp figures at 0.8 V and 0.9 V are in the run's `spec/values.csv`. With 8 mismatch samples at typical the drain at turn-on stays within 0.19 of vdd. At slow_cold two offset samples failed at the operating point in that run, and the bench has since ramped its supplies; a later run of the bench alone gave a sigma of 15.4 mV over 30 samples there. One amp run at typical took 148 s of CPU time (ngspice user time, one thread), against a limit of 4 minutes, and the whole of `.ci/run` took 11 minutes on 8 cores (81 CPU minutes).
 
-The turn-on instant is the switch gate crossing the switch's own threshold at that corner. The amp bench finds the threshold from a second switch at 0.1 V drain, whose gate ramps from 0 to 1.5 V over the same transient, as the gate voltage at a drain current of 100 nA times W/L (W 1000 um, L 0.45 um). The strobe lead is the gate's threshold crossing less the strobe's falling crossing of the same level, so a negative lead means the strobe crosses after the gate. The detector's track-and-hold samples about 50 ps ahead of the strobe's crossing at typical (detector_timing bench), so the effective sample falls close to turn-on.
+The turn-on instant is the switch gate crossing the switch's own threshold at that corner. The amp bench finds the threshold from a second switch at 0.1 V drain, whose gate ramps from 0 to 1.5 V over the same transient, as the gate voltage at a drain current of 100 nA times W/L (W 1000 um, L 0.45 um). The strobe lead is the gate's threshold crossing less the strobe's falling crossing of the same level, so a negative lead means the strobe crosses after the gate. The detector's track-and-hold samples 32 ps ahead of the strobe's crossing at typical and 59 ps at slow_hot (detector_timing bench), so the effective sample falls close to turn-on.
 
-What is not met yet, and every part not built yet, is listed in `signoff/pending` with its reason.
+The open rows are the drain efficiency at slow_hot, the detector offset sigma and the driver's rise at slow_hot. They, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Getting started
 

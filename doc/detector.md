@@ -106,3 +106,19 @@ We also ran a few one-off transients and an AC run outside the benches, at typic
 - At ss and -40 C, qb has risen to about 80% of vlog when the StrongARM's outputs start to reset, and q completes its fall during the reset. A smaller drain step, or a mismatch sample whose offset cancels most of the step, can leave the decision to the next cycle there.
 - The hold capacitor is about twice the latch input capacitance. Kickback from the latch reaches about 100 mV on the held node after regeneration and is cleared in the next tracking phase.
 - The split-supply crossings and the power figure have not been rerun with the equalizers.
+
+## Hold switches at 8 um
+
+The hold switches were widened from 4 to 8 um after the whole amplifier calibrated low at slow_hot. The wider switch halves the tracking lag and its spread over corners. On the schematic, detector_timing gives a sample_delay_ps of -32.0 ps at typical and -59.2 ps at slow_hot with 8 um switches, against -47.7 ps and -84.6 ps with 4 um. The whole sign-off run with 8 um switches gives these figures:
+
+| Bench | Figure | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| detector_timing | sample_shift_ps | -0.11 ps | -0.35 ps | 0.37 ps | 0.85 ps |
+| detector_polarity | decision_margin_ps | 757 ps | 640 ps | 663 ps | 869 ps |
+| detector_polarity | decision_hold_ps | 269 ps | 353 ps | 316 ps | 175 ps |
+| detector_offset, 30 samples | sigma of offset_mv | 29.6 mV | 25.7 mV | 13.5 mV (28 samples) | 41.3 mV |
+| detector_offset, 30 samples | mean of offset_mv | 27.7 mV | 37.6 mV | 22.7 mV | 12.4 mV |
+
+Two slow_cold samples failed at the operating point in that run. The bench now ramps vdrv and vlog in 100 ps, and a later run at slow_cold gave all 30 samples with a sigma of 15.4 mV.
+
+The offset bench reads the decision 3 to 4 ns after power-up, while the divider's resistive path has a time constant of about 18 ns (46 kohm against the leg capacitance). When the ratio of the resistors and the ratio of the capacitors differ, which mismatch makes them do, the held level is still moving when it is read, so part of the spread above is the divider's start-up. In the amplifier the divider has settled long before the first decision. A bench that reads the settled offset within its CPU budget is not written yet. Widening the divider's rhigh units to 2 x 16 um did not change the sigma at typical (29.0 mV over 30 samples, scratch netlist), so the resistor's own matching is not the limit.

@@ -9,3 +9,7 @@ The detector's track-and-hold samples the drain about 50 ps before the strobe's 
 ## Fix
 
 The strobe is now the replica of stage 3 followed by two sg13_hv inverters on vdrv (40/16 um each). Its falling crossing sits 55 to 60 ps after the gate's threshold crossing at typical, which puts the effective sample a few picoseconds before turn-on. The amp bench then settled at code 14 with -0.10 V at turn-on (von_ratio 0.12) before the switch and load changes noted in the README.
+
+## Spread over corners
+
+The hold switches were first 4 um wide. The detector then sampled 48 ps ahead of the strobe's crossing at typical and 85 ps ahead at slow_hot (detector_timing), because the switch resistance at ss, 105 C and a 1.8 V gate stretched the tracking lag. The loop settled three to four codes low at slow_hot, with the drain at -0.18 V at turn-on (von_ratio 0.252 against 0.25). With 8 um switches the sampling delay is 32 ps at typical and 59 ps at slow_hot. One amp run at each corner then gave von_ratio 0.131 at typical (code 17) and 0.049 at slow_hot (code 16).
