@@ -49,7 +49,8 @@ while step < 8
   tran 20p 4.5n
   let level_at_clk = -1
   let half = v(vlog)[length(v(vlog)) - 1] / 2
-  meas tran tsample when v(clk)=$&half rise=4
+  * The power-up ramp can add a clk edge, so the read edge is the first after 3.6 ns.
+  meas tran tsample when v(clk)=$&half td=3.6n rise=1
   meas tran level_at_clk find v(decision) at=tsample
   if level_at_clk lt -0.5
     let failed = 1

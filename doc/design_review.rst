@@ -88,7 +88,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Input inverters into a NAND SR latch, a stronger tail, and clk taken from the strobe's falling edge.
      - Project rows ``detector_decision_setup`` and ``detector_decision_hold`` at every corner.
    * - Offset with a swinging drain (found here)
-     - With the drain swung to 3.5 vdd before each held level, the offset sigma over 30 samples is 29.6 mV at typical and 41.3 mV at fast_cold, against 20 mV (8 samples) with the drain held at DC. The bench reads before the divider's 18 ns resistive time constant has settled.
+     - With the drain swung to 3.5 vdd before each held level, the offset sigma over 30 samples is 29.6 mV at typical and 41.3 mV at fast_cold, against 20 mV (8 samples) with the drain held at DC.
      - Serious
-     - Open. The divider's ratio mismatch and its start-up in the bench set most of the spread (doc/detector.md). A settled measurement is not made yet.
+     - Open. The cause is not found. The divider's resistor matching and its start-up were ruled out (doc/detector.md).
      - ``detector_offset_sigma`` at every corner, pending.

@@ -121,4 +121,6 @@ The hold switches were widened from 4 to 8 um after the whole amplifier calibrat
 
 Two slow_cold samples failed at the operating point in that run. The bench now ramps vdrv and vlog in 100 ps, and a later run at slow_cold gave all 30 samples with a sigma of 15.4 mV.
 
-The offset bench reads the decision 3 to 4 ns after power-up, while the divider's resistive path has a time constant of about 18 ns (46 kohm against the leg capacitance). When the ratio of the resistors and the ratio of the capacitors differ, which mismatch makes them do, the held level is still moving when it is read, so part of the spread above is the divider's start-up. In the amplifier the divider has settled long before the first decision. A bench that reads the settled offset within its CPU budget is not written yet. Widening the divider's rhigh units to 2 x 16 um did not change the sigma at typical (29.0 mV over 30 samples, scratch netlist), so the resistor's own matching is not the limit.
+Two scratch runs at typical looked for the cause of the spread, and neither found it. Widening the divider's rhigh units to 2 x 16 um left the sigma at 29.0 mV over 30 samples, so the resistors' matching is not the limit. Starting the drain at the average of its swing, so that the divider's resistive path (about 18 ns) needs no settling, gave 30.7 mV, so the divider's start-up is not the cause either. That run also raised the offset without mismatch from 28 mV to 67 mV, which we do not understand yet.
+
+Ramping the supplies at power-up added a clk edge in about a third of the samples, so the bench read those samples one decision early. It now reads at the first clk edge after 3.6 ns, the same edge in every sample. With that, 30 samples give a sigma of 29.0 mV at typical and 40.8 mV at fast_cold (schematic, scratch configuration of the bench alone), so the spread is not an artefact of the read edge.
