@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - CI over 30 minutes on 2 cores
      - 20 amp runs of 5 minutes each.
      - Moderate
-     - 240 ns transient, default reltol with gear, 1 mm switch in 40 fingers.
-     - CPU time of each amp run, read from the sign-off logs: about 2.3 minutes at typical.
+     - 240 ns transient, trapezoidal integration with the default reltol and a 10 ps step ceiling, 1 mm switch in 40 fingers.
+     - CPU time of one amp run at typical, timed on the run's own deck outside signoff, because the sign-off logs do not record it: about 150 s against 240 s. The whole of ``.ci/run`` takes 13 minutes on 8 cores.
    * - Latch sampling instant moves with vlog (second review, case 1)
      - vdrv at 1.8 V and vlog from 1.08 to 1.32 V moves a vlog-supplied tail's turn-on by 240 mV, about 33 ps.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A replica of the final stage rises with the gate, so a PMOS-input latch would evaluate at turn-off.
      - Serious
      - The strobe has the polarity of the third stage's output and falls near turn-on. Its lead over the gate is set from the detector's sampling delay.
-     - amp bench ``strobe_lead_ps`` (-62 ps at typical, -76 ps at slow_hot) and ``von_ratio``.
+     - amp bench ``strobe_lead_ps`` (-76 ps at typical, -99 ps at slow_hot) and ``turn_on_voltage`` (0.04 to 0.13 of vdd at the four corners).
    * - Driver too slow at slow_hot (found here)
      - With a taper of 4 and a 2:1 PMOS ratio, the third stage never fell at slow_hot and the gate stayed low.
      - Serious

@@ -34,7 +34,7 @@ The buffer, driver, switch, bank and detector are xschem schematics in `xschem/`
 
 ## Results
 
-Every figure below is from the schematic netlists (with junction areas and estimated wire loads), taken by the whole sign-off run (`signoff run signoff/dialtune.toml`, run by `.ci/run` on a clean clone) at commit 360671f. The amp bench figures are at each corner's own supply. Nothing is drawn or extracted yet.
+Every figure below is from the schematic netlists (with junction areas and estimated wire loads), taken by the whole sign-off run (`signoff run signoff/dialtune.toml`, run by `.ci/run` on a clean clone) at commit 468a918. The amp bench figures are at each corner's own supply. Nothing is drawn or extracted yet.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -53,11 +53,11 @@ Every figure below is from the schematic netlists (with junction areas and estim
 | Final stage rise, 20 to 80% | at most 150 ps (own row) | 108 ps | 160 ps | 119 ps | 73 ps |
 | Buffer phase margin | at least 45 deg | 70 deg | 74 deg | 55 deg | 69 deg |
 | Buffer settling after the vdrv ramp | at most 50 ns | 14 ns | 14 ns | 19 ns | 12 ns |
-| Detector offset sigma, 30 samples | at most 25 mV | 29.6 mV | 25.7 mV | see below | 41.3 mV |
+| Detector offset sigma, 30 samples | at most 25 mV | 29.0 mV | 23.9 mV | 15.4 mV | 40.8 mV |
 | Detector sampling shift, vlog 1.08 to 1.32 V | within 5 ps (own row) | -0.1 ps | -0.3 ps | 0.4 ps | 0.8 ps |
 | Decision settled before its clk edge | at least 200 ps (own row) | 757 ps | 640 ps | 663 ps | 869 ps |
 
-The second harmonic and the DC power are limits at typical only, and the efficiency row is judged at 0.8 V at every corner. The other amp figures at 0.8 V and 0.9 V are in the run's `spec/values.csv`. With 8 mismatch samples at typical the drain at turn-on stays within 0.19 of vdd. At slow_cold two offset samples failed at the operating point in that run, and the bench has since ramped its supplies; a later run of the bench alone gave a sigma of 15.4 mV over 30 samples there. One amp run at typical took 148 s of CPU time (ngspice user time, one thread), against a limit of 4 minutes, and the whole of `.ci/run` took 11 minutes on 8 cores (81 CPU minutes).
+The second harmonic and the DC power are limits at typical only, and the efficiency row is judged at 0.8 V at every corner. The other amp figures at 0.8 V and 0.9 V are in the run's `spec/values.csv`. With 8 mismatch samples at typical the drain at turn-on stays within 0.19 of vdd. One amp run at typical took 147 s of CPU time (ngspice user time, one thread), against a limit of 4 minutes, and the whole of `.ci/run` took 13 minutes on 8 cores (94 CPU minutes).
 
 The turn-on instant is the switch gate crossing the switch's own threshold at that corner. The amp bench finds the threshold from a second switch at 0.1 V drain, whose gate ramps from 0 to 1.5 V over the same transient, as the gate voltage at a drain current of 100 nA times W/L (W 1000 um, L 0.45 um). The strobe lead is the gate's threshold crossing less the strobe's falling crossing of the same level, so a negative lead means the strobe crosses after the gate. The detector's track-and-hold samples 32 ps ahead of the strobe's crossing at typical and 59 ps at slow_hot (detector_timing bench), so the effective sample falls close to turn-on.
 

@@ -8,4 +8,4 @@ Both settings shorten every step over the whole 240 ns, and the 1 mm switch and 
 
 ## Fix
 
-The bench uses `method=gear` with the default `reltol` and a 10 ps step ceiling. A 40 ns slice took 18 s instead of 32 s, and a whole run at typical takes about 2.3 minutes of CPU time.
+The bench uses the default `reltol` and a 10 ps step ceiling. A 40 ns slice took 18 s instead of 32 s. The integration method later moved from gear to trapezoidal, because gear stopped on a too-small step at fast_cold just after reset, and a whole run at typical now takes about 150 s of CPU time (one thread, timed on the run's deck outside signoff).

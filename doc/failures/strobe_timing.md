@@ -8,7 +8,7 @@ The detector's track-and-hold samples the drain about 50 ps before the strobe's 
 
 ## Fix
 
-The strobe is now the replica of stage 3 followed by two sg13_hv inverters on vdrv (40/16 um each). Its falling crossing sits 55 to 60 ps after the gate's threshold crossing at typical, which puts the effective sample a few picoseconds before turn-on. The amp bench then settled at code 14 with -0.10 V at turn-on (von_ratio 0.12) before the switch and load changes noted in the README.
+The strobe is now the replica of stage 3 (80/32 um) followed by two sg13_hv inverters on vdrv (40/16 um each). Its falling crossing sits 55 to 60 ps after the gate's threshold crossing at typical, which puts the effective sample a few picoseconds before turn-on. The amp bench then settled at code 14 with -0.10 V at turn-on (von_ratio 0.12) before the switch and load changes in doc/failures/power_and_harmonic.md.
 
 ## Spread over corners
 
