@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .bench import main
 from .measure import MeasurementError
 
 CELL = "dialtune_buffer"
@@ -57,7 +58,7 @@ wrdata {data} v(ret_v) v(bias_v) i(vinj_i)
 """
 
 
-class LoopError(RuntimeError):
+class LoopError(MeasurementError):
     pass
 
 
@@ -234,19 +235,5 @@ def figures():
     }
 
 
-def main():
-    try:
-        values = figures()
-    except (LoopError, MeasurementError) as error:
-        print(f"dialtune.loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            print(f"dialtune.loop: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(figures, "dialtune.loop"))

@@ -151,19 +151,22 @@ def turn_on_voltage(time, gate, drain, threshold, period, cycles):
     return values, float(np.mean(values))
 
 
+def fraction_above(time, values, level, start, end):
+    """Fraction of [start, end] during which the waveform is above `level`."""
+    cut_time, cut_values = segment(time, values, start, end)
+    v0, v1 = cut_values[:-1] - level, cut_values[1:] - level
+    width = np.diff(cut_time)
+    above = np.where((v0 >= 0) & (v1 >= 0), width, 0.0)
+    mixed = (v0 >= 0) != (v1 >= 0)
+    share = np.where(v0[mixed] >= 0, v0[mixed], v1[mixed]) / np.abs(v1[mixed] - v0[mixed])
+    above[mixed] += share * width[mixed]
+    return float(np.sum(above) / (end - start))
+
+
 def duty(time, gate, threshold, period, cycles):
     """Fraction of the window during which the gate is above the threshold."""
     start, end = window(time, period, cycles)
-    cut_time, cut_gate = segment(time, gate, start, end)
-    t0, t1 = cut_time[:-1], cut_time[1:]
-    v0, v1 = cut_gate[:-1] - threshold, cut_gate[1:] - threshold
-    width = t1 - t0
-    above = np.where((v0 >= 0) & (v1 >= 0), width, 0.0)
-    mixed = (v0 >= 0) != (v1 >= 0)
-    share = np.zeros_like(width)
-    share[mixed] = np.where(v0[mixed] >= 0, v0[mixed], v1[mixed]) / np.abs(v1[mixed] - v0[mixed])
-    above += share * width
-    return float(np.sum(above) / (end - start))
+    return fraction_above(time, gate, threshold, start, end)
 
 
 def transition_time(time, values, low, high, direction, period, cycles):

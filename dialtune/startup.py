@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from .bench import PERIOD, load, main
-from .measure import MeasurementError, segment
+from .measure import MeasurementError, fraction_above
 
 VECTORS = ("time", "v(out)", "v(vdrv)")
 FINAL_CYCLES = 8
@@ -21,23 +21,11 @@ def ramp_end(time, supply):
     return float(time[reached[0]])
 
 
-def duty_between(time, values, level, start, end):
-    """Fraction of [start, end] during which the waveform is above `level`."""
-    cut_time, cut_values = segment(time, values, start, end)
-    v0, v1 = cut_values[:-1] - level, cut_values[1:] - level
-    width = np.diff(cut_time)
-    above = np.where((v0 >= 0) & (v1 >= 0), width, 0.0)
-    mixed = (v0 >= 0) != (v1 >= 0)
-    share = np.where(v0[mixed] >= 0, v0[mixed], v1[mixed]) / np.abs(v1[mixed] - v0[mixed])
-    above[mixed] += share * width[mixed]
-    return float(np.sum(above) / (end - start))
-
-
 def cycle_duties(time, values, level, start, period):
     """Duty of each whole period from `start` to the end of the record."""
     count = int(np.floor((time[-1] - start) / period * (1 + 1e-9)))
     starts = start + period * np.arange(count)
-    return starts, np.array([duty_between(time, values, level, s, s + period) for s in starts])
+    return starts, np.array([fraction_above(time, values, level, s, s + period) for s in starts])
 
 
 def settling_time(starts, duties, start):

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from dialtune.measure import MeasurementError
-from dialtune.startup import cycle_duties, duty_between, ramp_end, settling_time
+from dialtune.measure import fraction_above
+from dialtune.startup import cycle_duties, ramp_end, settling_time
 from rawfile import write_raw
 from waves import PERIOD, uneven_grid
 
@@ -67,7 +68,7 @@ def decaying_duties(first_in_band):
 def test_duty_of_one_period():
     vectors = startup_vectors(np.full(CYCLES, 0.37))
     start = RAMP + 5 * PERIOD
-    duty = duty_between(vectors["time"], vectors["v(out)"] - 1.0, 0.0, start, start + PERIOD)
+    duty = fraction_above(vectors["time"], vectors["v(out)"] - 1.0, 0.0, start, start + PERIOD)
     assert duty == pytest.approx(0.37, abs=1e-6)
 
 
