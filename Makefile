@@ -7,10 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := dialtune_buffer dialtune_driver dialtune_switch dialtune_bank dialtune_detector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
 
-.PHONY: all deps netlists logic test amp sweep signoff clean
+.PHONY: all deps netlists logic layout pictures test amp sweep signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -21,6 +25,18 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $(@F) $<
 	@test -s $@
+
+# LAYOUT
+# Each script runs in build/layout and writes its cell there as GDS.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
+	@test -s $@
+
+pictures: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png; done
 
 # LOGIC
 LOGIC_RTL := rtl/dialtune_cal_cosim.sv rtl/dialtune_cal.sv
