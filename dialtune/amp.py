@@ -1,6 +1,8 @@
 import math
 import sys
 
+import numpy as np
+
 from . import measure
 from .bench import CYCLES, PERIOD, load, main, switch_threshold
 from .measure import MeasurementError
@@ -11,7 +13,9 @@ TICK_CYCLES = 16
 
 VECTORS = ("time", "v(rfout)", "v(xdut.drain)", "v(xdut.gate)", "v(xdut.strobe)", "v(rst_n)", "v(done)",
            "v(vdd)", "v(vdrv)", "v(vlog)", "i(vvdd)", "i(vvdrv)", "i(vvlog)",
-           "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
+           "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+           "v(xdut.xload.choke)", "v(xdut.xload.series)", "v(xdut.xload.series_r)",
+           "i(l.xdut.xload.lchoke)", "i(l.xdut.xload.lseries)")
 
 
 def code(vectors, level):
@@ -51,6 +55,20 @@ def figures():
     if drain <= 0:
         raise MeasurementError("drain supply delivers no power")
 
+    # DRAIN POWER SPLIT
+    # The drain node takes what the choke brings less what the series branch carries away,
+    # and all of it is lost in the switch, the bank and the detector.
+    drain_node = vectors["v(xdut.drain)"]
+    choke_current = vectors["i(l.xdut.xload.lchoke)"]
+    series_current = vectors["i(l.xdut.xload.lseries)"]
+    zero = np.zeros_like(time)
+    choke_loss = measure.branch_power(time, choke_current, vectors["v(xdut.xload.choke)"], drain_node,
+                                      PERIOD, CYCLES)
+    series_loss = measure.branch_power(time, series_current, vectors["v(xdut.xload.series)"],
+                                       vectors["v(xdut.xload.series_r)"], PERIOD, CYCLES)
+    node_loss = measure.branch_power(time, choke_current - series_current, drain_node, zero, PERIOD, CYCLES)
+    load_total = measure.mean(time, vectors["v(rfout)"] ** 2 / LOAD_OHMS, PERIOD, CYCLES)
+
     # SWITCH
     _, turn_on = measure.turn_on_voltage(time, vectors["v(xdut.gate)"], vectors["v(xdut.drain)"],
                                          threshold, PERIOD, CYCLES)
@@ -69,6 +87,10 @@ def figures():
         "pdc_driver_mw": 1e3 * driver,
         "pdc_logic_mw": 1e3 * logic,
         "pdc_total_mw": 1e3 * total,
+        "loss_choke_mw": 1e3 * choke_loss,
+        "loss_series_mw": 1e3 * series_loss,
+        "loss_drain_node_mw": 1e3 * node_loss,
+        "load_total_mw": 1e3 * load_total,
         "eff_pct": 100 * output / drain,
         "overall_eff_pct": 100 * output / total,
         "vds_peak_v": measure.peak(measure.window_values(time, vectors["v(xdut.drain)"], PERIOD, CYCLES)),

@@ -89,6 +89,15 @@ def supply_power(time, voltage, current, period, cycles):
     return float(power)
 
 
+def branch_power(time, current, v_from, v_to, period, cycles):
+    """Mean power taken by a branch whose current flows from `v_from` to `v_to`."""
+    start, end = window(time, period, cycles)
+    cut_time, cut_current = segment(time, current, start, end)
+    drop = np.asarray(v_from, dtype=float) - np.asarray(v_to, dtype=float)
+    _, cut_drop = segment(time, drop, start, end)
+    return float(np.trapezoid(cut_current * cut_drop, cut_time) / (end - start))
+
+
 def mean(time, values, period, cycles):
     start, end = window(time, period, cycles)
     cut_time, cut_values = segment(time, values, start, end)

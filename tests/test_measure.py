@@ -62,6 +62,30 @@ def test_swapped_supply_current_sign_raises():
 
 
 # THRESHOLD
+def test_branch_power_of_a_resistor():
+    time = uneven_grid(40 * PERIOD, 200)
+    current = 0.02 * np.sin(2 * np.pi * time / PERIOD) + 0.01
+    ohms = 7.5
+    power = measure.branch_power(time, current, ohms * current, np.zeros_like(time), PERIOD, CYCLES)
+    assert power == pytest.approx(ohms * (0.02 ** 2 / 2 + 0.01 ** 2), rel=2e-3)
+
+
+def test_branch_power_of_a_capacitor_is_zero():
+    time = uneven_grid(40 * PERIOD, 200)
+    voltage = np.sin(2 * np.pi * time / PERIOD)
+    current = np.cos(2 * np.pi * time / PERIOD)
+    assert measure.branch_power(time, current, voltage, np.zeros_like(time), PERIOD, CYCLES) == \
+        pytest.approx(0.0, abs=2e-3)
+
+
+def test_branch_power_with_the_current_reversed_is_negative():
+    time = uneven_grid(40 * PERIOD, 200)
+    current = 0.02 * np.sin(2 * np.pi * time / PERIOD)
+    voltage = 5.0 * current
+    power = measure.branch_power(time, current, np.zeros_like(time), voltage, PERIOD, CYCLES)
+    assert power == pytest.approx(-5.0 * 0.02 ** 2 / 2, rel=2e-3)
+
+
 def test_constant_current_threshold_subthreshold():
     gate = np.arange(0.0, 1.2, 0.013)
     critical = 100e-9 * 1200 / 0.45

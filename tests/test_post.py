@@ -20,6 +20,8 @@ TURN_ON = GATE_START + 25e-12
 RESET_RELEASE = 1e-9 + 50e-12
 DONE_RISE = RESET_RELEASE + 2.5 * 16 * PERIOD
 CODE = (1, 0, 1, 1, 0)  # code4 to code0
+CHOKE_OHMS = 7.67
+SERIES_OHMS = 7.43
 
 
 def amp_vectors():
@@ -51,6 +53,15 @@ def amp_vectors():
     }
     for bit, value in zip(range(4, -1, -1), CODE):
         vectors[f"v(code{bit})"] = 1.2 * value * ones
+
+    # LOAD NETWORK
+    choke_current = 0.02 + 0.01 * np.sin(phase)
+    series_current = 0.012 * np.sin(phase)
+    vectors["i(l.xdut.xload.lchoke)"] = choke_current
+    vectors["i(l.xdut.xload.lseries)"] = series_current
+    vectors["v(xdut.xload.choke)"] = vectors["v(xdut.drain)"] + CHOKE_OHMS * choke_current
+    vectors["v(xdut.xload.series_r)"] = 0.3 * np.cos(phase)
+    vectors["v(xdut.xload.series)"] = vectors["v(xdut.xload.series_r)"] + SERIES_OHMS * series_current
     return vectors
 
 
@@ -93,6 +104,10 @@ def test_amp_figures(amp_folder):
         "pdc_driver_mw": 4.0,
         "pdc_logic_mw": 0.6,
         "pdc_total_mw": 20.6,
+        "loss_choke_mw": 1e3 * CHOKE_OHMS * (0.02 ** 2 + 0.01 ** 2 / 2),
+        "loss_series_mw": 1e3 * SERIES_OHMS * 0.012 ** 2 / 2,
+        "loss_drain_node_mw": 16.0 + 0.75 * math.sin(2 * math.pi * TURN_ON / PERIOD),
+        "load_total_mw": 1e3 * (0.6 ** 2 + 0.0006 ** 2 + 0.006 ** 2) / 2 / 50,
         "eff_pct": 100 * output / 0.016,
         "overall_eff_pct": 100 * output / 0.0206,
         "vds_peak_v": 1.55,
@@ -105,7 +120,8 @@ def test_amp_figures(amp_folder):
         "cal_cycles": 3,
     }
     assert list(figures) == list(expected)
-    tolerance = {"pout_dbm": 0.02, "h2_dbc": 0.05, "h3_dbc": 0.05, "eff_pct": 0.05,
+    tolerance = {"pout_dbm": 0.02, "h2_dbc": 0.05, "h3_dbc": 0.05, "eff_pct": 0.05, "loss_choke_mw": 0.01,
+                 "loss_series_mw": 0.002, "loss_drain_node_mw": 0.01, "load_total_mw": 0.005,
                  "overall_eff_pct": 0.05, "strobe_lead_ps": 0.01, "duty_pct": 1e-4}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=tolerance.get(name, 1e-3)), name

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {taper of about 3.5 from an 18 um input to the 900 um final stage} 0 -340 0 0 0.3 0.3 {}
-T {input stage 12/6 um: 50 fF load on the buffer} 0 -160 0 0 0.2 0.2 {}
-T {final stage: 600/300 um charge the switch gate (about 4 pF with Miller) in under 150 ps at slow_hot} 600 -160 0 0 0.2 0.2 {}
-T {strobe replica of stage 3: one eighth of its size, falls with n3 and ahead of the gate} 600 240 0 0 0.2 0.2 {}
-T {replica load: sets the strobe lead over the switch turn-on} 600 270 0 0 0.2 0.2 {}
-T {wire estimates: 60 fF on the gate strap, 5 fF on the strobe line} 900 -340 0 0 0.2 0.2 {}
+T {fanout near 2 from stage to stage, PMOS three times the NMOS so the rise keeps pace at ss and 105 C} 0 -340 0 0 0.3 0.3 {}
+T {input stage 82/28 um: 110 um of hv gate on the buffer output} 0 -160 0 0 0.2 0.2 {}
+T {stage 3 315/105 um: drives the 780 um final-stage gate, so the gate edges stay near 150 ps at slow_hot} 400 -200 0 0 0.2 0.2 {}
+T {final stage 480/300 um: skewed toward the NMOS so the switch turns off in 136 ps (80 to 20%) at slow_hot; same input width as a 520/260 stage} 600 -160 0 0 0.2 0.2 {}
+T {strobe replica of stage 3 at one quarter of its width, lightly loaded, so the strobe falls ahead of the gate} 600 240 0 0 0.2 0.2 {}
+T {two inverters restore the polarity of n3 and set the strobe lead} 600 270 0 0 0.2 0.2 {}
+T {wire estimates: 60 fF on the gate strap, 7 fF on the strobe line} 900 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -280 0 0 {name=p2 lab=gate}
 C {opin.sym} -200 -260 0 0 {name=p3 lab=strobe}
@@ -101,23 +102,23 @@ C {lab_pin.sym} 420 60 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 420 90 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -60 0 0 {name=MP4
 l=0.45u
-w=520u
-ng=20
+w=480u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=108.68p ad=98.8p ps=580.36u pd=527.6u
+as=102.6p ad=91.2p ps=546.84u pd=486.08u
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MN4
 l=0.45u
-w=260u
-ng=10
+w=300u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=59.28p ad=49.4p ps=316.56u pd=263.8u
+as=66.5p ad=57p ps=355.32u pd=304.56u
 }
 C {lab_pin.sym} 580 -60 0 0 {name=l31 lab=n3}
 C {lab_pin.sym} 580 60 0 0 {name=l32 lab=n3}
