@@ -344,15 +344,25 @@ C {lab_pin.sym} 780 500 0 0 {name=lg1_1 lab=gate1}
 C {lab_pin.sym} 820 470 0 1 {name=lg2_1 lab=bottom1}
 C {lab_pin.sym} 820 500 0 1 {name=lg3_1 lab=vss}
 C {lab_pin.sym} 820 530 0 1 {name=lg4_1 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CB1
+T {2 units, each its own instance so that each draws its own mismatch like the drawn array} 780 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CB1_0
 model=cap_cmim
 w=6.3u
 l=6.3u
-m=2
+m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 800 370 0 1 {name=lh1_1 lab=drain}
-C {lab_pin.sym} 800 430 0 1 {name=lh2_1 lab=bottom1}
+C {lab_pin.sym} 800 370 0 1 {name=lh1_1_0 lab=drain}
+C {lab_pin.sym} 800 430 0 1 {name=lh2_1_0 lab=bottom1}
+C {sg13g2_pr/cap_cmim.sym} 880 400 0 0 {name=CB1_1
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 880 370 0 1 {name=lh1_1_1 lab=drain}
+C {lab_pin.sym} 880 430 0 1 {name=lh2_1_1 lab=bottom1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA2
 l=0.13u
 w=1u
@@ -507,15 +517,43 @@ C {lab_pin.sym} 1380 500 0 0 {name=lg1_2 lab=gate2}
 C {lab_pin.sym} 1420 470 0 1 {name=lg2_2 lab=bottom2}
 C {lab_pin.sym} 1420 500 0 1 {name=lg3_2 lab=vss}
 C {lab_pin.sym} 1420 530 0 1 {name=lg4_2 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CB2
+T {4 units, each its own instance so that each draws its own mismatch like the drawn array} 1380 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CB2_0
 model=cap_cmim
 w=6.3u
 l=6.3u
-m=4
+m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 370 0 1 {name=lh1_2 lab=drain}
-C {lab_pin.sym} 1400 430 0 1 {name=lh2_2 lab=bottom2}
+C {lab_pin.sym} 1400 370 0 1 {name=lh1_2_0 lab=drain}
+C {lab_pin.sym} 1400 430 0 1 {name=lh2_2_0 lab=bottom2}
+C {sg13g2_pr/cap_cmim.sym} 1480 400 0 0 {name=CB2_1
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 370 0 1 {name=lh1_2_1 lab=drain}
+C {lab_pin.sym} 1480 430 0 1 {name=lh2_2_1 lab=bottom2}
+C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CB2_2
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1560 370 0 1 {name=lh1_2_2 lab=drain}
+C {lab_pin.sym} 1560 430 0 1 {name=lh2_2_2 lab=bottom2}
+C {sg13g2_pr/cap_cmim.sym} 1640 400 0 0 {name=CB2_3
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1640 370 0 1 {name=lh1_2_3 lab=drain}
+C {lab_pin.sym} 1640 430 0 1 {name=lh2_2_3 lab=bottom2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPA3
 l=0.13u
 w=1u
@@ -670,15 +708,79 @@ C {lab_pin.sym} 1980 500 0 0 {name=lg1_3 lab=gate3}
 C {lab_pin.sym} 2020 470 0 1 {name=lg2_3 lab=bottom3}
 C {lab_pin.sym} 2020 500 0 1 {name=lg3_3 lab=vss}
 C {lab_pin.sym} 2020 530 0 1 {name=lg4_3 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CB3
+T {8 units, each its own instance so that each draws its own mismatch like the drawn array} 1980 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CB3_0
 model=cap_cmim
 w=6.3u
 l=6.3u
-m=8
+m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2000 370 0 1 {name=lh1_3 lab=drain}
-C {lab_pin.sym} 2000 430 0 1 {name=lh2_3 lab=bottom3}
+C {lab_pin.sym} 2000 370 0 1 {name=lh1_3_0 lab=drain}
+C {lab_pin.sym} 2000 430 0 1 {name=lh2_3_0 lab=bottom3}
+C {sg13g2_pr/cap_cmim.sym} 2080 400 0 0 {name=CB3_1
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2080 370 0 1 {name=lh1_3_1 lab=drain}
+C {lab_pin.sym} 2080 430 0 1 {name=lh2_3_1 lab=bottom3}
+C {sg13g2_pr/cap_cmim.sym} 2160 400 0 0 {name=CB3_2
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2160 370 0 1 {name=lh1_3_2 lab=drain}
+C {lab_pin.sym} 2160 430 0 1 {name=lh2_3_2 lab=bottom3}
+C {sg13g2_pr/cap_cmim.sym} 2240 400 0 0 {name=CB3_3
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2240 370 0 1 {name=lh1_3_3 lab=drain}
+C {lab_pin.sym} 2240 430 0 1 {name=lh2_3_3 lab=bottom3}
+C {sg13g2_pr/cap_cmim.sym} 2320 400 0 0 {name=CB3_4
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 370 0 1 {name=lh1_3_4 lab=drain}
+C {lab_pin.sym} 2320 430 0 1 {name=lh2_3_4 lab=bottom3}
+C {sg13g2_pr/cap_cmim.sym} 2400 400 0 0 {name=CB3_5
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 370 0 1 {name=lh1_3_5 lab=drain}
+C {lab_pin.sym} 2400 430 0 1 {name=lh2_3_5 lab=bottom3}
+C {sg13g2_pr/cap_cmim.sym} 2480 400 0 0 {name=CB3_6
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2480 370 0 1 {name=lh1_3_6 lab=drain}
+C {lab_pin.sym} 2480 430 0 1 {name=lh2_3_6 lab=bottom3}
+C {sg13g2_pr/cap_cmim.sym} 2560 400 0 0 {name=CB3_7
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2560 370 0 1 {name=lh1_3_7 lab=drain}
+C {lab_pin.sym} 2560 430 0 1 {name=lh2_3_7 lab=bottom3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPA4
 l=0.13u
 w=1u
@@ -833,12 +935,148 @@ C {lab_pin.sym} 2580 500 0 0 {name=lg1_4 lab=gate4}
 C {lab_pin.sym} 2620 470 0 1 {name=lg2_4 lab=bottom4}
 C {lab_pin.sym} 2620 500 0 1 {name=lg3_4 lab=vss}
 C {lab_pin.sym} 2620 530 0 1 {name=lg4_4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 400 0 0 {name=CB4
+T {16 units, each its own instance so that each draws its own mismatch like the drawn array} 2580 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 400 0 0 {name=CB4_0
 model=cap_cmim
 w=6.3u
 l=6.3u
-m=16
+m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2600 370 0 1 {name=lh1_4 lab=drain}
-C {lab_pin.sym} 2600 430 0 1 {name=lh2_4 lab=bottom4}
+C {lab_pin.sym} 2600 370 0 1 {name=lh1_4_0 lab=drain}
+C {lab_pin.sym} 2600 430 0 1 {name=lh2_4_0 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2680 400 0 0 {name=CB4_1
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2680 370 0 1 {name=lh1_4_1 lab=drain}
+C {lab_pin.sym} 2680 430 0 1 {name=lh2_4_1 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2760 400 0 0 {name=CB4_2
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2760 370 0 1 {name=lh1_4_2 lab=drain}
+C {lab_pin.sym} 2760 430 0 1 {name=lh2_4_2 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2840 400 0 0 {name=CB4_3
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2840 370 0 1 {name=lh1_4_3 lab=drain}
+C {lab_pin.sym} 2840 430 0 1 {name=lh2_4_3 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2920 400 0 0 {name=CB4_4
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 370 0 1 {name=lh1_4_4 lab=drain}
+C {lab_pin.sym} 2920 430 0 1 {name=lh2_4_4 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=CB4_5
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3000 370 0 1 {name=lh1_4_5 lab=drain}
+C {lab_pin.sym} 3000 430 0 1 {name=lh2_4_5 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 3080 400 0 0 {name=CB4_6
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 370 0 1 {name=lh1_4_6 lab=drain}
+C {lab_pin.sym} 3080 430 0 1 {name=lh2_4_6 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 3160 400 0 0 {name=CB4_7
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3160 370 0 1 {name=lh1_4_7 lab=drain}
+C {lab_pin.sym} 3160 430 0 1 {name=lh2_4_7 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2640 540 0 0 {name=CB4_8
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2640 510 0 1 {name=lh1_4_8 lab=drain}
+C {lab_pin.sym} 2640 570 0 1 {name=lh2_4_8 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2720 540 0 0 {name=CB4_9
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 510 0 1 {name=lh1_4_9 lab=drain}
+C {lab_pin.sym} 2720 570 0 1 {name=lh2_4_9 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2800 540 0 0 {name=CB4_10
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2800 510 0 1 {name=lh1_4_10 lab=drain}
+C {lab_pin.sym} 2800 570 0 1 {name=lh2_4_10 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2880 540 0 0 {name=CB4_11
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2880 510 0 1 {name=lh1_4_11 lab=drain}
+C {lab_pin.sym} 2880 570 0 1 {name=lh2_4_11 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 2960 540 0 0 {name=CB4_12
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2960 510 0 1 {name=lh1_4_12 lab=drain}
+C {lab_pin.sym} 2960 570 0 1 {name=lh2_4_12 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 3040 540 0 0 {name=CB4_13
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3040 510 0 1 {name=lh1_4_13 lab=drain}
+C {lab_pin.sym} 3040 570 0 1 {name=lh2_4_13 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 3120 540 0 0 {name=CB4_14
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 510 0 1 {name=lh1_4_14 lab=drain}
+C {lab_pin.sym} 3120 570 0 1 {name=lh2_4_14 lab=bottom4}
+C {sg13g2_pr/cap_cmim.sym} 3200 540 0 0 {name=CB4_15
+model=cap_cmim
+w=6.3u
+l=6.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3200 510 0 1 {name=lh1_4_15 lab=drain}
+C {lab_pin.sym} 3200 570 0 1 {name=lh2_4_15 lab=bottom4}
