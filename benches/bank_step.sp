@@ -52,7 +52,11 @@ let c_code31_pf = -imag(i(vd31)) / omega * 1e12
 let step_ff = (c_code16_pf - c_code15_pf) * 1e3
 let lsb_average_ff = (c_code31_pf - c_code0_pf) / 31 * 1e3
 let q_code31 = imag(i(vd31)) / real(i(vd31))
+
+* Code 31 less code 0 leaves the switched part, without the fixed capacitor.
+let switched = i(vd31) - i(vd0)
+let q_switched = imag(switched) / real(switched)
 print c_code0_pf c_code15_pf c_code16_pf c_code31_pf
-print step_ff lsb_average_ff q_code31
+print step_ff lsb_average_ff q_code31 q_switched
 .endc
 .end

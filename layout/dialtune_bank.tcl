@@ -52,7 +52,8 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # DEVICES
-# Finger widths are per finger here (the generator's w), total width over ng in the schematic.
+# Kit cells are made with gencell_makecell and placed with getcell, because gencell itself
+# needs the box tool, which a batch run lacks. The generator's w is per finger.
 proc mos {type w l args} {
     magic::gencell_makecell sg13g2::$type w $w l $l {*}$args viasrc 0 viadrn 0 viagate 0
 }
@@ -89,6 +90,7 @@ set columns {
     M 10.2 hvn 4   0.415 lsp 1 0.69
     G 12.8 hvn 4   0.415 gtp 8 0.415
 }
+# With one gate contact the generator shifts the diffusion 0.095 um away from it.
 foreach {column x ncell nw noff pcell pw poff} $columns {
     set ny [expr {$padn - $nw / 2.0 - 0.125}]
     set py [expr {$padp + $pw / 2.0 + 0.125}]
