@@ -216,12 +216,12 @@ foreach bit {0 1 2 3 4} {
         }
     }
     rect m2 [expr {$first - 0.15}] 29.1 [expr {$last + 0.15}] [expr {$stripbottom + 2.1}]
-    rect m2 [expr {$first - 0.15}] [expr {$striptop - 2.1}] [expr {$last + 0.15}] [expr {$striptop - 0.0}]
-    cut via1 [expr {$x0}] 29.3 [expr {$last - $first}] 0.2
+    rect m2 [expr {$first - 0.15}] [expr {$striptop - 2.1}] [expr {$last + 0.15}] $striptop
+    cut via1 $x0 29.3 [expr {$last - $first}] 0.2
 
     # gate bar out to the left
     set gx [expr {$first - 1.05}]
-    rect m1 $gx [expr {$padsw - 0.08}] [expr {$x0 - ($fingers == 1 ? 0.0 : $fingers * 0.415 - 0.415)}] [expr {$padsw + 0.08}]
+    rect m1 $gx [expr {$padsw - 0.08}] [expr {$first + 0.415}] [expr {$padsw + 0.08}]
     rect m1 [expr {$gx - 0.2}] [expr {$padsw - 0.32}] [expr {$gx + 0.2}] [expr {$padsw + 0.08}]
     stack $gx [expr {$padsw - 0.12}] 1 4
     set gatestack($bit) $gx

@@ -8,7 +8,7 @@ Each code bit enters on vlog and passes two vlog inverters (`off`, `on`), a cros
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| drain | inout | -0.7 to 3.6 V | switch drain, top plates of every unit and of the fixed capacitor |
+| drain | inout | -0.7 to 3.6 V | switch drain, top plates of the units and of the fixed capacitor |
 | code4 to code0 | in | vlog | bank code, 1 adds the branch |
 | vdrv | supply | 1.8 to 2.2 V | level shifters and gate inverters |
 | vlog | supply | 1.08 to 1.32 V | input inverters |
@@ -26,22 +26,22 @@ Each code bit enters on vlog and passes two vlog inverters (`off`, `on`), a cros
 | MPL, MPM (sg13_hv_pmos) | 1 um, L 1 um | weak pull-ups for the level shifter |
 | MPG, MNG (sg13_hv) | 8 and 4 um, L 0.45 um | charge the MSB gate in about 2 ns |
 
-Every unit of the binary branches is its own instance in the schematic, as in the layout, so each unit draws its own mismatch. The fixed capacitor stays one device because 15 units would carry 1.2% more edge capacitance than the 24.4 um square.
+Each unit of the binary branches is its own instance in the schematic, as in the layout, so it draws its own mismatch. We keep the fixed capacitor as one device, because 15 units would carry 1.2% more edge capacitance than the 24.4 um square.
 
 ## Layout
 
 `layout/dialtune_bank.tcl` draws the cell in Magic from the kit's generators. It is 128.9 x 142.5 um (18,368 um2). From the bottom up it holds the code slices, the switch row, the bottom plate buses, the unit array and the drain strap, with the fixed capacitor to the right of the array.
 
-The array is 10 by 6 units at a pitch of 9 um, with a core of 8 by 4 inside a ring of 28 dummies. Columns 3 and 4 sit 4.6 um further apart, and the bottom plates of those two columns reach metal4 tracks in the channel between them. The groups are placed as follows (rows 0 to 3 from the bottom):
+We place the units in an array of 10 by 6 at a pitch of 9 um, with a core of 8 by 4 inside a ring of 28 dummies. Columns 3 and 4 sit 4.6 um further apart, and the bottom plates of those two columns reach metal4 tracks in the channel between them. The groups are placed as follows (rows 0 to 3 from the bottom):
 
 | Core column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Units | B4 | B3 | B4 | B2 B1 B0 B2 | B2 dummy B1 B2 | B4 | B3 | B4 |
 
 - The centroids of B4, B3, B2 and B1 fall on the array centre. B0, a single unit, is half a pitch off in each direction.
-- The 32nd core place is a dummy, so every active unit has active or dummy neighbours on all sides.
+- The 32nd core place is a dummy, so each active unit has active or dummy neighbours on all sides.
 - In the pure columns the Metal5 bottom plates are joined inside the column, and one metal4 exit per column runs down under the dummy row to the metal3 buses.
-- Every dummy has its top and bottom plate shorted through a TopVia1 in a tab. The ring dummies join a Metal5 vss ring, and the inner dummy joins a vss track that ends on the ring. LVS drops the dummies as shorted devices.
+- Each dummy has its top and bottom plate shorted through a TopVia1 in a tab. The ring dummies join a Metal5 vss ring, and the inner dummy joins a vss track that ends on the ring. LVS drops the dummies as shorted devices.
 - Each active unit rises through TopVia2 to a 5.9 um TopMetal2 bar over its column. The bars end in a 10 um TopMetal2 strap above the array, which also covers the fixed capacitor and carries the drain port.
 
 The switches sit in one row under the buses. MS4 is under the left B4 and B3 columns, MS3 under the right ones, and MS0 to MS2 under columns 3 and 4, next to the channel that brings their groups down. Each switch has its sources on the even strips, joined on a Metal2 plate down to a substrate tap strip, and its drains on the odd strips, joined on a Metal2 bar at the top. Tap strips run under and over the switch row, so no NMOS diffusion is more than 12 um from a tap.
@@ -54,7 +54,7 @@ Ports are labelled in the top cell on these layers: drain on TopMetal2, code4 to
 
 ## Measured
 
-The figures come from the `bank_step` testbench, which holds the drain at vdd, drives every code pin from vlog or ground through 1 kohm and reads the drain admittance at 915 MHz. The extracted rows are from `signoff run signoff/dialtune_bank.toml` (capacitance only, no wire resistance). The schematic rows are from `signoff sim signoff/dialtune_bank.toml bank_step --schematic` at each corner.
+We measure the bank with the `bank_step` testbench, which holds the drain at vdd, drives each code pin from vlog or ground through 1 kohm and reads the drain admittance at 915 MHz. The extracted rows are from `signoff run signoff/dialtune_bank.toml` (capacitance only, no wire resistance). The schematic rows are from `signoff sim signoff/dialtune_bank.toml bank_step --schematic` at each corner.
 
 | Corner | Netlist | Code 0 (pF) | Code 15 (pF) | Code 16 (pF) | Code 31 (pF) | Step 15 to 16 (fF) | Average step (fF) | Q at code 31 | Q of the switched part |
 |---|---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The figures come from the `bank_step` testbench, which holds the drain at vdd, d
 
 The sign-off row holds the step from code 15 to 16 between 25 and 80 fF at every corner. The lower limit keeps the MSB change at about half an average step or more, so the search stays monotonic. The upper limit is 56 mV at turn-on at 0.7 V/pF, which the turn-on error budget still absorbs.
 
-The step at mid code is larger than the average step because each off unit keeps part of its capacitance, and the LSB switches, with fewer shared strips, have more drain junction per unit than the MSB switch. Extraction adds about 0.1 pF at code 0. Of that, 42 fF is drain wiring to vss, and the rest comes from the bottom plate wiring (57 fF to vss on the MSB bus and exits alone), which adds to the off switches' junctions and so raises what the off units leave. The same wiring brings the mid-code step down by 8 fF at typical. Q at code 31 is that of the whole drain admittance, fixed capacitor included. The Q of the switched part is taken from the admittance that code 31 adds to code 0, and it is the figure to hold against the plan's branch Q of at least 30. It falls to 15.8 at slow_hot (extracted), because the switches' on-resistance rises at ss and 105 C, so the bank's loss at that corner is about twice the plan's. Both figures include only the devices and the kit's MIM series resistance, since the wires were extracted without resistance.
+The step at mid code is larger than the average step because each off unit keeps part of its capacitance, and the LSB switches, with fewer shared strips, have more drain junction per unit than the MSB switch. Extraction adds about 0.1 pF at code 0. Of that, 42 fF is drain wiring to vss, and the rest comes from the bottom plate wiring (57 fF to vss on the MSB bus and exits alone), which adds to the off switches' junctions and so raises what the off units leave. The same wiring brings the mid-code step down by 8 fF at typical. Q at code 31 is that of the whole drain admittance, fixed capacitor included. The Q of the switched part is taken from the admittance that code 31 adds to code 0, and it is the figure to hold against the branch Q of at least 30 that the output power budget assumes (dialtune architecture, Budgets). It falls to 15.8 at slow_hot (extracted), because the switches' on-resistance rises at ss and 105 C, so the bank's loss at that corner is about twice the budget's. Both figures include only the devices and the kit's MIM series resistance, since the wires were extracted without resistance.
 
 ## In the amplifier
 
