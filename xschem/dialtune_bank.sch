@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {unit branch: 60 fF cap_cmim over a 22 um sg13_hv switch, Q near 30 at typical; the off switch leaves about 16 fF} 0 -560 0 0 0.25 0.25 {}
+T {unit branch: 60.5 fF cap_cmim over a 22 um sg13_hv switch, Q of the switched part 40 at typical and 18 at slow_hot (bank_step, schematic); an off unit leaves about 9 fF} 0 -560 0 0 0.25 0.25 {}
 T {binary weights by repeated unit capacitors and by finger count, so every branch has the same Ron C} 0 -530 0 0 0.25 0.25 {}
 T {fixed 0.9 pF: with the off branches and the switch Coss, code 0 sits near 2.5 pF of shunt C} 0 -500 0 0 0.25 0.25 {}
 T {level shifters: 4 um hv pull-downs against 1 um by 1 um hv pull-ups, so 1.08 V of vlog overcomes 2.2 V of vdrv at -40 C} 0 -470 0 0 0.25 0.25 {}
