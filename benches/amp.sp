@@ -21,10 +21,11 @@ xdut rfin rfout vdd vdrv vlog 0 clk decision code4 code3 code2 code1 code0 dialt
 xcal clk rst_n decision code4 code3 code2 code1 code0 done vlog 0 dialtune_cal_logic
 
 * SWITCH THRESHOLD
-* A second switch at 0.1 V drain gives the gate voltage at 100 nA per square. Its gate ramps
-* slowly through the same transient, because the co-simulated logic can't be run by a second
-* analysis in the same deck.
-xthreshold dth gth 0 dialtune_switch
+* A copy of the switch device at 0.1 V drain gives the gate voltage at 100 nA per square. Its
+* gate ramps slowly through the same transient, because the co-simulated logic can't be run by a
+* second analysis in the same deck. The kit device stands in for the drawn cell, whose 40 extracted
+* fingers have the same DC curve and would double the transistor count of the deck.
+xthreshold dth gth 0 0 sg13_hv_nmos w=1000u l=0.45u ng=40 as=197.5p ad=190p ps=1065.8u pd=1015.2u
 vdth dth 0 0.1
 vgth gth 0 pwl(0 0 240n 1.5)
 

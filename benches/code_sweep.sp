@@ -31,7 +31,7 @@ rcode0 held0 code0 1k
 xdut rfin rfout vdd vdrv vlog 0 clk decision code4 code3 code2 code1 code0 dialtune
 
 * SWITCH THRESHOLD
-xthreshold dth gth 0 dialtune_switch
+xthreshold dth gth 0 0 sg13_hv_nmos w=1000u l=0.45u ng=40 as=197.5p ad=190p ps=1065.8u pd=1015.2u
 vdth dth 0 0.1
 vgth gth 0 0
 

@@ -24,7 +24,7 @@ rload rfout 0 50
 xdetector drain strobe clk decision vdrv vlog 0 dialtune_detector
 
 * THRESHOLD SWEEP
-xthreshold dth gth 0 dialtune_switch
+xthreshold dth gth 0 0 sg13_hv_nmos w=1000u l=0.45u ng=40 as=197.5p ad=190p ps=1065.8u pd=1015.2u
 vdth dth 0 0.1
 vgth gth 0 0
 

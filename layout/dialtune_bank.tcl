@@ -63,11 +63,11 @@ set lsp [mos sg13_hv_pmos 1 1 topc 0 botc 1]
 set hvn [mos sg13_hv_nmos 4 0.45 topc 1 botc 0]
 set gtp [mos sg13_hv_pmos 8 0.45 topc 0 botc 1]
 foreach bit {0 1 2 3 4} {
-    set fingers [expr {1 << $bit}]
+    set fingers [expr {2 << $bit}]
     set switch($bit) [mos sg13_hv_nmos 22 0.45 nf $fingers topc 0 botc 1 conn_gates 1]
 }
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 6.3 l 6.3]
-set fixed [magic::gencell_makecell sg13g2::cap_cmim w 24.4 l 24.4]
+set fixed [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14]
 
 # CODE SLICE
 # One bit: two vlog inverters, the cross-coupled level shifter and the gate inverter on vdrv.
@@ -199,10 +199,10 @@ set swy 41.625
 set padsw [expr {$swy - 11.125}]
 set stripbottom [expr {$swy + 0.095 - 10.93}]
 set striptop [expr {$swy + 0.095 + 10.93}]
-array set swx {4 22.0 0 42.0 1 46.0 2 62.0 3 82.0}
-array set dropx {4 23.0 0 42.0 1 46.0 2 62.0 3 82.0}
+array set swx {4 22.0 0 41.0 1 47.0 2 62.0 3 82.0}
+array set dropx {4 23.0 0 41.0 1 47.0 2 62.0 3 82.0}
 foreach bit {0 1 2 3 4} {
-    set fingers [expr {1 << $bit}]
+    set fingers [expr {2 << $bit}]
     set x0 $swx($bit)
     place $switch($bit) MS$bit $x0 $swy
     set first [expr {$x0 - $fingers * 0.415}]
@@ -356,7 +356,8 @@ foreach bit {0 1 2 3 4} {
 
 # FIXED CAPACITOR
 place $fixed C0 117.0 113.2
-cut via6 117.0 113.2 23.0 23.0
+rect m5 103.1 111.2 110.4 115.2
+cut via6 117.0 113.2 12.6 12.6
 rect m7 105.0 101.2 129.0 141.0
 
 # DRAIN STRAP

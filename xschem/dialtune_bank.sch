@@ -20,8 +20,8 @@ C {iopin.sym} -300 -420 0 0 {name=p8 lab=vlog}
 C {iopin.sym} -300 -400 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=C0
 model=cap_cmim
-w=24.4u
-l=24.4u
+w=14u
+l=14u
 m=1
 spiceprefix=X
 }
@@ -169,13 +169,13 @@ C {lab_pin.sym} 420 300 0 1 {name=le7_0 lab=vss}
 C {lab_pin.sym} 420 330 0 1 {name=le8_0 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 500 0 0 {name=MS0
 l=0.45u
-w=22u
-ng=1
+w=44u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.36p ad=8.36p ps=44.76u pd=44.76u
+as=16.72p ad=8.36p ps=89.52u pd=44.76u
 }
 C {lab_pin.sym} 180 500 0 0 {name=lg1_0 lab=gate0}
 C {lab_pin.sym} 220 470 0 1 {name=lg2_0 lab=bottom0}
@@ -332,13 +332,13 @@ C {lab_pin.sym} 1020 300 0 1 {name=le7_1 lab=vss}
 C {lab_pin.sym} 1020 330 0 1 {name=le8_1 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=MS1
 l=0.45u
-w=44u
-ng=2
+w=88u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=16.72p ad=8.36p ps=89.52u pd=44.76u
+as=25.08p ad=16.72p ps=134.28u pd=89.52u
 }
 C {lab_pin.sym} 780 500 0 0 {name=lg1_1 lab=gate1}
 C {lab_pin.sym} 820 470 0 1 {name=lg2_1 lab=bottom1}
@@ -505,13 +505,13 @@ C {lab_pin.sym} 1620 300 0 1 {name=le7_2 lab=vss}
 C {lab_pin.sym} 1620 330 0 1 {name=le8_2 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MS2
 l=0.45u
-w=88u
-ng=4
+w=176u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=25.08p ad=16.72p ps=134.28u pd=89.52u
+as=41.8p ad=33.44p ps=223.8u pd=179.04u
 }
 C {lab_pin.sym} 1380 500 0 0 {name=lg1_2 lab=gate2}
 C {lab_pin.sym} 1420 470 0 1 {name=lg2_2 lab=bottom2}
@@ -696,13 +696,13 @@ C {lab_pin.sym} 2220 300 0 1 {name=le7_3 lab=vss}
 C {lab_pin.sym} 2220 330 0 1 {name=le8_3 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MS3
 l=0.45u
-w=176u
-ng=8
+w=352u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41.8p ad=33.44p ps=223.8u pd=179.04u
+as=75.24p ad=66.88p ps=402.84u pd=358.08u
 }
 C {lab_pin.sym} 1980 500 0 0 {name=lg1_3 lab=gate3}
 C {lab_pin.sym} 2020 470 0 1 {name=lg2_3 lab=bottom3}
@@ -923,13 +923,13 @@ C {lab_pin.sym} 2820 300 0 1 {name=le7_4 lab=vss}
 C {lab_pin.sym} 2820 330 0 1 {name=le8_4 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 500 0 0 {name=MS4
 l=0.45u
-w=352u
-ng=16
+w=704u
+ng=32
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=75.24p ad=66.88p ps=402.84u pd=358.08u
+as=142.12p ad=133.76p ps=760.92u pd=716.16u
 }
 C {lab_pin.sym} 2580 500 0 0 {name=lg1_4 lab=gate4}
 C {lab_pin.sym} 2620 470 0 1 {name=lg2_4 lab=bottom4}
