@@ -12,7 +12,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-.PHONY: all deps netlists logic layout pictures test amp sweep signoff clean
+.PHONY: all deps netlists logic layout pictures test amp sweep crossings signoff clean
 
 all: netlists logic layout
 
@@ -58,8 +58,19 @@ test: deps
 amp: deps all
 	signoff sim signoff/dialtune.toml amp --corner typical --samples 0 --at vdd=0.8
 
+CORNER ?= typical
+CROSSINGS := fast_hot_low slow_bcs fast_wcs split_slow_cold split_fast_hot
+BLOCK_BENCHES := driver buffer_loop buffer_startup switch_ron bank_step detector_polarity detector_timing amp
+
 sweep: deps all
-	signoff sim benches/code_sweep.toml code_sweep --corner typical --samples 0
+	signoff sim benches/crossings.toml code_sweep --corner $(CORNER) --samples 0 \
+	  --out build/signoff/sweep_$(CORNER)
+
+crossings: deps all
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
+	    --out build/signoff/crossing_$$corner -j 4 || exit 1; \
+	done
 
 signoff: deps all
 	signoff run signoff/dialtune.toml

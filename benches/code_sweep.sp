@@ -6,9 +6,10 @@
 .param code=0
 
 * SUPPLIES
-vvdd vdd 0 {vdd}
-vvdrv vdrv 0 {vdrv}
-vvlog vlog 0 {vlog}
+* The rails ramp in 2 ns, because the operating point with the rails on fails at ss and -40 C.
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvdrv vdrv 0 pwl(0 0 2n {vdrv})
+vvlog vlog 0 pwl(0 0 2n {vlog})
 
 * CARRIER AND LOAD
 vcarrier source 0 pulse(0 1.2 0 80p 80p 466.5p 1.0929n)
@@ -17,11 +18,11 @@ rload rfout 0 50
 
 * HELD CODE
 * Each bit is driven at vlog level through 1 kohm, as from a logic output.
-vcode4 held4 0 {vlog*floor(code/16)}
-vcode3 held3 0 {vlog*(floor(code/8)-2*floor(code/16))}
-vcode2 held2 0 {vlog*(floor(code/4)-2*floor(code/8))}
-vcode1 held1 0 {vlog*(floor(code/2)-2*floor(code/4))}
-vcode0 held0 0 {vlog*(code-2*floor(code/2))}
+vcode4 held4 0 pwl(0 0 2n {vlog*floor(code/16)})
+vcode3 held3 0 pwl(0 0 2n {vlog*(floor(code/8)-2*floor(code/16))})
+vcode2 held2 0 pwl(0 0 2n {vlog*(floor(code/4)-2*floor(code/8))})
+vcode1 held1 0 pwl(0 0 2n {vlog*(floor(code/2)-2*floor(code/4))})
+vcode0 held0 0 pwl(0 0 2n {vlog*(code-2*floor(code/2))})
 rcode4 held4 code4 1k
 rcode3 held3 code3 1k
 rcode2 held2 code2 1k

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {unit branch: 60.5 fF cap_cmim over a 22 um sg13_hv switch, Q of the switched part 40 at typical and 18 at slow_hot (bank_step, schematic); an off unit leaves about 9 fF} 0 -560 0 0 0.25 0.25 {}
+T {unit branch: 60.5 fF cap_cmim over a 44 um sg13_hv switch, so the bank at code 31 keeps a Q of 40 at slow_hot (72 at typical, bank_step, extracted); 22 um gave 18} 0 -560 0 0 0.25 0.25 {}
 T {binary weights by repeated unit capacitors and by finger count, so every branch has the same Ron C} 0 -530 0 0 0.25 0.25 {}
-T {fixed 0.9 pF: with the off branches and the switch Coss, code 0 sits near 2.5 pF of shunt C} 0 -500 0 0 0.25 0.25 {}
+T {fixed 14 x 14 um: code 0 is 0.85 pF with the off branches, so the zero-voltage point with the 20 nH choke falls near mid-code} 0 -500 0 0 0.25 0.25 {}
 T {level shifters: 4 um hv pull-downs against 1 um by 1 um hv pull-ups, so 1.08 V of vlog overcomes 2.2 V of vdrv at -40 C} 0 -470 0 0 0.25 0.25 {}
-T {gate inverters 8/4 um: charge the MSB gate (1.6 pF) in about 2 ns, well inside one decision tick} 0 -440 0 0 0.25 0.25 {}
+T {gate inverters 8/4 um: charge the MSB gate (about 3 pF) in about 4 ns, inside one 17.5 ns decision tick} 0 -440 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -560 0 0 {name=p1 lab=drain}
 C {ipin.sym} -300 -540 0 0 {name=p2 lab=code4}
 C {ipin.sym} -300 -520 0 0 {name=p3 lab=code3}

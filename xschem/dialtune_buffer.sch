@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Cc 1 pF: passes the carrier with 90% of its swing into the inverter input} -200 -200 0 0 0.2 0.2 {}
-T {Rf about 10 kohm: bias settles within 23 ns of the vdrv ramp, loop phase margin above 70 deg} 200 -200 0 0 0.2 0.2 {}
-T {inverter 12/5 um: self-biases near vdrv/2, output duty set for the driver's conduction duty} 0 160 0 0 0.2 0.2 {}
+T {Rf about 10 kohm: bias settles 12 to 19 ns after the vdrv ramp, loop phase margin 55 deg or more} 200 -200 0 0 0.2 0.2 {}
+T {inverter 33/11 um: self-biases near vdrv/2 and drives the 110 um first driver stage; the 3:1 ratio sets the driver's conduction duty} 0 160 0 0 0.2 0.2 {}
 T {wire estimate: 4 fF on the output} 400 160 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -280 0 0 {name=p2 lab=out}
