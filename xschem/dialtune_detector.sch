@@ -13,8 +13,8 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=vlog}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
 T {DIVIDER} -300 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -23,10 +23,10 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=drain}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=dtop1}
-T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 -75 0 0 0.16 0.16 {}
+T {divider unit 2 x 16 um, 8 squares: 3 over 1 gives 1:4, 32 um2 halves the ratio spread of 1 x 8 um} -60 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=R2
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -35,10 +35,10 @@ m=1
 }
 C {lab_pin.sym} 0 230 0 1 {name=l3 lab=dtop1}
 C {lab_pin.sym} 0 290 0 1 {name=l4 lab=dtop2}
-T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 185 0 0 0.16 0.16 {}
+T {divider unit 2 x 16 um, 8 squares: 3 over 1 gives 1:4, 32 um2 halves the ratio spread of 1 x 8 um} -60 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 0 520 0 0 {name=R3
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -47,10 +47,10 @@ m=1
 }
 C {lab_pin.sym} 0 490 0 1 {name=l5 lab=dtop2}
 C {lab_pin.sym} 0 550 0 1 {name=l6 lab=tapd}
-T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 445 0 0 0.16 0.16 {}
+T {divider unit 2 x 16 um, 8 squares: 3 over 1 gives 1:4, 32 um2 halves the ratio spread of 1 x 8 um} -60 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=R4
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -59,10 +59,10 @@ m=1
 }
 C {lab_pin.sym} 0 750 0 1 {name=l7 lab=tapd}
 C {lab_pin.sym} 0 810 0 1 {name=l8 lab=vss}
-T {divider unit, 8.3 squares, about 11.5 kohm: 3 over 1 gives 1:4} -60 705 0 0 0.16 0.16 {}
+T {divider unit 2 x 16 um, 8 squares: 3 over 1 gives 1:4, 32 um2 halves the ratio spread of 1 x 8 um} -60 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R5
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -71,10 +71,10 @@ m=1
 }
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=rtop1}
-T {replica unit, same source impedance on the reference} 340 -75 0 0 0.16 0.16 {}
+T {replica unit, same size, so the reference sees the same source impedance} 340 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 400 260 0 0 {name=R6
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -83,10 +83,10 @@ m=1
 }
 C {lab_pin.sym} 400 230 0 1 {name=l11 lab=rtop1}
 C {lab_pin.sym} 400 290 0 1 {name=l12 lab=rtop2}
-T {replica unit, same source impedance on the reference} 340 185 0 0 0.16 0.16 {}
+T {replica unit, same size, so the reference sees the same source impedance} 340 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 400 520 0 0 {name=R7
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -95,10 +95,10 @@ m=1
 }
 C {lab_pin.sym} 400 490 0 1 {name=l13 lab=rtop2}
 C {lab_pin.sym} 400 550 0 1 {name=l14 lab=tapr}
-T {replica unit, same source impedance on the reference} 340 445 0 0 0.16 0.16 {}
+T {replica unit, same size, so the reference sees the same source impedance} 340 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/rhigh.sym} 400 780 0 0 {name=R8
-w=1u
-l=8u
+w=2u
+l=16u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -107,7 +107,7 @@ m=1
 }
 C {lab_pin.sym} 400 750 0 1 {name=l15 lab=tapr}
 C {lab_pin.sym} 400 810 0 1 {name=l16 lab=vss}
-T {replica unit, same source impedance on the reference} 340 705 0 0 0.16 0.16 {}
+T {replica unit, same size, so the reference sees the same source impedance} 340 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1
 model=cap_cmim
 w=8u
@@ -140,14 +140,14 @@ C {lab_pin.sym} 800 550 0 1 {name=l22 lab=vss}
 T {bottom leg unit} 740 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 800 780 0 0 {name=C4
 model=cap_cmim
-w=2.9u
-l=2.9u
+w=4u
+l=4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 800 750 0 1 {name=l23 lab=tapd}
 C {lab_pin.sym} 800 810 0 1 {name=l24 lab=vss}
-T {bottom trim, set by AC for 0.25 at 915 MHz with the hold load} 740 705 0 0 0.16 0.16 {}
+T {bottom trim 4 x 4 um: zero tap error at the drain with the swing of a 0.8 V supply (detector_divider)} 740 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5
 model=cap_cmim
 w=8u
@@ -180,14 +180,14 @@ C {lab_pin.sym} 1200 550 0 1 {name=l30 lab=vss}
 T {replica bottom unit} 1140 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C8
 model=cap_cmim
-w=2.9u
-l=2.9u
+w=4u
+l=4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1200 750 0 1 {name=l31 lab=tapr}
 C {lab_pin.sym} 1200 810 0 1 {name=l32 lab=vss}
-T {replica bottom trim} 1140 705 0 0 0.16 0.16 {}
+T {replica bottom trim, same as C4 so both taps take the same strobe kick} 1140 705 0 0 0.16 0.16 {}
 T {TRACK AND HOLD} 1300 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M1
 l=0.45u
@@ -328,7 +328,7 @@ C {lab_pin.sym} 2420 230 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 2420 290 0 1 {name=l66 lab=legd}
 C {lab_pin.sym} 2380 260 0 0 {name=l67 lab=held}
 C {lab_pin.sym} 2420 260 0 1 {name=l68 lab=vlog}
-T {input: 2.16 um2, 2.1 mV pair sigma at the latch} 2340 185 0 0 0.16 0.16 {}
+T {input: 2.16 um2 for 2.1 mV threshold sigma, short L so slow_cold decides in time (its length mismatch sets most of the offset)} 2340 185 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 520 0 0 {name=M9
 l=0.18u
 w=12u
@@ -358,7 +358,7 @@ C {lab_pin.sym} 2420 750 0 1 {name=l73 lab=legd}
 C {lab_pin.sym} 2420 810 0 1 {name=l74 lab=outr}
 C {lab_pin.sym} 2380 780 0 0 {name=l75 lab=outd}
 C {lab_pin.sym} 2420 780 0 1 {name=l76 lab=vlog}
-T {cross-coupled PMOS, regenerates at 1.08 V} 2340 705 0 0 0.16 0.16 {}
+T {cross-coupled PMOS, minimum L: 0.25 um leaves no decision at slow_cold} 2340 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=M11
 l=0.13u
 w=4u
@@ -387,7 +387,7 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l81 lab=outr}
 C {lab_pin.sym} 2820 30 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 2780 0 0 0 {name=l83 lab=outd}
 C {lab_pin.sym} 2820 0 0 1 {name=l84 lab=vss}
-T {cross-coupled NMOS, pulls the losing side down} 2740 -75 0 0 0.16 0.16 {}
+T {cross-coupled NMOS, pulls the losing side down, minimum L for slow_cold} 2740 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 260 0 0 {name=M13
 l=0.13u
 w=3u

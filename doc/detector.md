@@ -24,26 +24,26 @@ Both StrongARM outputs reset low. Each drives a small inverter, and the inverter
 
 ## Sizes
 
-| Devices | Size | Reason |
+| Devices | Size (W / L, or PMOS and NMOS width at one L) | Reason |
 |---|---|---|
-| R1 to R8 (rhigh) | 1 x 8 um units, about 11.5 kohm each | three over one gives 1:4 from identical units, 46 kohm keeps the drain's DC load small |
+| R1 to R8 (rhigh) | 2 x 16 um units, 8 squares each | three over one gives 1:4 from identical units. The 32 um2 units halve the divider's share of the offset spread against 1 x 8 um (8.9 to 4.1 mV at the drain) |
 | C1, C5 (cap_cmim) | 8 x 8 um, 97 fF | top leg, sets the drain load near 0.1 pF |
-| C2 to C4, C6 to C8 | two 8 x 8 um units and a 2.9 x 2.9 um trim | bottom leg, trimmed with the hold capacitor connected so the ratio is 0.25 at 915 MHz |
+| C2 to C4, C6 to C8 | two 8 x 8 um units and a 4 x 4 um trim | bottom leg. The trim sets the tap error with a swinging drain to zero at typical and 0.8 V (detector_divider), and the replica side is the same so both taps take the same strobe kick |
 | M1, M2 (hv NMOS) | 8 / 0.45 um | about 280 ohm at a 2 V gate, so the hold lag and its spread over corners stay small (a 4 um switch sampled 85 ps ahead of the strobe at slow_hot) |
 | C9, C10 | 5.6 x 5.6 um, 48 fF | hold capacitors, about twice the latch input |
-| M3, M4 | 6 / 3 um hv | first latch clock stage, the 3 um NMOS starts the reset early enough at ss and 105 C |
-| M5, M6 | 8 / 4 um hv | second stage, drives the reset gates only |
+| M3, M4 | hv PMOS 6 um, NMOS 3 um, L 0.45 um | first latch clock stage, the 3 um NMOS starts the reset early enough at ss and 105 C |
+| M5, M6 | hv PMOS 8 um, NMOS 4 um, L 0.45 um | second stage, drives the reset gates only |
 | M7 (hv PMOS tail) | 48 / 0.45 um | hv PMOS gives about 11 uA/um at 1.2 V and less than half that at ss and -40 C, and 32 um left a 5 mV latch input unresolved at the reset |
-| M8, M9 (lv PMOS input) | 12 / 0.18 um | 2.16 um2 gives 2.1 mV pair sigma at the latch, short L for speed at equal area |
-| M10, M11 / M12, M13 | 4 / 0.13 um lv PMOS, 3 / 0.13 um lv NMOS | regeneration at 1.08 V |
+| M8, M9 (lv PMOS input) | 12 / 0.18 um | 2.16 um2 gives 2.1 mV pair sigma from threshold mismatch, short L for speed at slow_cold. The kit's 2 nm length mismatch adds more at this L (doc/failures/detector_offset.md) |
+| M10, M11 / M12, M13 | 4 / 0.13 um lv PMOS, 3 / 0.13 um lv NMOS | regeneration at 1.08 V, minimum L because a 0.25 um L leaves no decision at slow_cold |
 | M14 to M17 (hv NMOS) | 1.5 / 0.45 um | reset outputs and legs, the leg reset removes the last decision |
 | M40, M41 (hv NMOS) | 1.5 / 0.45 um | output and leg equalizers, same size as the resets |
 | C11 to C15 | 1.2 x 1.2 um | wire estimates on the legs, outputs and tail, to be dropped once the cell is drawn |
-| M18 to M21 | 0.6 / 1 um lv | inverters on the StrongARM outputs, strong pull-down for the set edge |
-| M22 to M29 | 2 um lv, NMOS in series pairs | NAND SR latch, flips before the reset at ss and -40 C |
-| M30 to M33 | 2 / 1 um lv | output buffer on q and a matching dummy on qb |
-| M34, M35 | 4 / 1 um hv | clk level stage on vlog, PMOS held to 4 um to limit the strobe load |
-| M36 to M39 | 1 / 0.5 um and 2 / 1 um lv | two inverters, the second drives the logic's clock tree |
+| M18 to M21 | lv PMOS 0.6 um, NMOS 1 um, L 0.13 um | inverters on the StrongARM outputs, strong pull-down for the set edge |
+| M22 to M29 | 2 / 0.13 um lv, NMOS in series pairs | NAND SR latch, flips before the reset at ss and -40 C |
+| M30 to M33 | lv PMOS 2 um, NMOS 1 um, L 0.13 um | output buffer on q and a matching dummy on qb |
+| M34, M35 | hv PMOS 4 um, NMOS 1 um, L 0.45 um | clk level stage on vlog, PMOS held to 4 um to limit the strobe load |
+| M36 to M39 | lv PMOS 1 um, NMOS 0.5 um, then PMOS 2 um, NMOS 1 um, L 0.13 um | two inverters, the second drives the logic's clock tree |
 
 Every MOS has its junction areas written in the schematic, from the kit's own finger geometry.
 
@@ -51,76 +51,54 @@ Every MOS has its junction areas written in the schematic, from the kit's own fi
 
 Every bench drives `strobe` from an sg13_hv inverter on vdrv (24 / 10 um), itself driven by a 915 MHz trapezoid with 80 ps edges through 50 ohm. The strobe then has 20 to 80% edges of about 60 ps (fall) and 85 ps (rise) into the detector at typical. The drain is fed through 50 ohm (10 ohm in the timing bench), `decision` is loaded by a small lv inverter and 5 fF, and `clk` by an lv inverter and 10 fF.
 
-- `detector_offset` bisects a held drain level between -250 and +250 mV in 8 steps and prints `offset_mv` at the drain, within 1 mV. During every switch-off half period a pulse in series with the held level swings the drain to about 3.5 vdd and back, so the held level is reached through the divider and the track-and-hold as in the amplifier. A run that never brackets the flip, or whose measure fails, prints nothing. The interval was widened from +-100 mV because 6 of the 120 mismatch runs of the whole signoff run never bracketed the flip once the swing was added.
+- `detector_offset` bisects a held drain level between -250 and +250 mV in 8 steps and prints `offset_mv` at the drain, within 1 mV. During every switch-off half period a pulse in series with the held level swings the drain to 3.5 vdd and back, so the held level is reached through the divider and the track-and-hold as in the amplifier. The divider settles with a time constant of about 3 ns, so the first run lasts 16 carrier cycles and every later run starts from the state that the one before ended in (taps, tail and SR latch, by `.ic`, at the end of a tracking half period with the latch reset) and lasts 3 cycles. Each run reads the decision of its second last sample at the `clk` rise that the logic would use. On samples 1, 2 and 5 at typical this gives the same answer, within one bisection step, as runs of 24 cycles from a cold start. A run that never brackets the flip, or whose measure fails, prints nothing.
 - `detector_polarity` steps the drain from +20 mV to -20 mV and back in the middle of a tracking phase, four carrier cycles apart. `decision_pos` and `decision_neg` are the levels read at the last `clk` rise before each step. On the first cycle after each step, `decision_margin_ps` is the time from `decision` crossing half of vlog to the `clk` rise that takes it (the one after the next strobe fall), and `decision_hold_ps` is the time from the `clk` rise after the step cycle's own strobe fall to that crossing. Each prints the smaller of the two steps. A held drain cannot show a decision that lags by a cycle or sticks, which is why the drain is stepped.
 - `detector_timing` drives the drain with a 5 V/ns falling ramp and bisects its zero crossing against the strobe's falling crossing of 0.7 V. `sample_delay_ps` is the effective sampling instant at the corner's vlog (negative means before the 0.7 V crossing), and `sample_shift_ps` is its change from vlog 1.32 V to 1.08 V with vdrv held. The drain starts at 0 V and rises to +0.6 V during the first nanosecond, because the operating point with the drain at +0.6 V does not converge at ss and -40 C.
+- `detector_divider` swings the drain as the amplifier does, from the strobe's rise to about 180 ps before its fall, with a mean of vdd above a level of 0 V, and runs 18 carrier cycles so the divider settles. `divider_error_mv` is 4 times the tap difference less the drain at the strobe's falling 0.7 V crossing, with the drain still, so it holds the divider's error apart from the sampling instant. The level then steps by 100 mV while the switch conducts, and `divider_step_mv` is the change of that error at the next sample. The project row `detector_divider_error` holds the settled error within 18 mV at vdd of 0.7, 0.8 and 0.9 V, the share of the 175 mV turn-on error budget at 0.7 V that the architecture gives to divider decompensation. The step error is printed only, because it decays with the divider's 3 ns time constant and is below 1 mV when the logic takes the decision 15 cycles later.
 
 ## Results
 
-All figures are from the schematic netlist, with junction areas and the wire estimates above, and with the equalizers unless stated. CPU times are for one ngspice thread.
-
-| Bench | Corner | Figure | Value | CPU time |
-|---|---|---|---|---|
-| detector_offset | typical, no mismatch | offset_mv | 28.3 mV | 12 s |
-| detector_offset | slow_hot, no mismatch | offset_mv | 32.2 mV | 10 s |
-| detector_offset | slow_cold, no mismatch | offset_mv | 22.5 mV | 10 s |
-| detector_offset | typical, 30 mismatch samples | offset_mv | -8.8 to 96.7 mV, mean 31.8 mV, sigma 25.5 mV | 319 s in all |
-| detector_offset | fast_cold, 30 mismatch samples | offset_mv | -38.1 to 112.3 mV, mean 20.9 mV, sigma 35.8 mV | 407 s in all |
-| detector_polarity | typical | decision_pos, decision_neg | 1, 0 | 8 s |
-| detector_polarity | typical | decision_margin_ps, decision_hold_ps | 763 ps, 268 ps | |
-| detector_polarity | slow_hot | decision_pos, decision_neg | 1, 0 | 8 s |
-| detector_polarity | slow_hot | decision_margin_ps, decision_hold_ps | 664 ps, 335 ps | |
-| detector_polarity | slow_cold | decision_pos, decision_neg | 1, 0 | 8 s |
-| detector_polarity | slow_cold | decision_margin_ps, decision_hold_ps | 694 ps, 297 ps | |
-| detector_polarity | fast_cold | decision_pos, decision_neg | 1, 0 | 8 s |
-| detector_polarity | fast_cold | decision_margin_ps, decision_hold_ps | 874 ps, 176 ps | |
-| detector_timing | typical | sample_delay_ps, sample_shift_ps | -47.7 ps, 0.2 ps | 73 s |
-| detector_timing | slow_hot | sample_delay_ps, sample_shift_ps | -84.6 ps, 0.3 ps | 74 s |
-| detector_timing | slow_cold | sample_delay_ps, sample_shift_ps | -51.3 ps, 0.1 ps | 66 s |
-| detector_timing | fast_cold | sample_delay_ps, sample_shift_ps | -29.2 ps, 1.0 ps | 67 s |
-
-Without the equalizers, detector_timing gave -85.7 ps and 20.2 ps at slow_hot. The same 30 mismatch samples gave a sigma of 24.8 mV at typical and 28.9 mV at fast_cold, where one sample never bracketed the flip within +-100 mV and is left out. Over the 29 fast_cold samples that both cells bracket, the equalizers raise the sigma from 28.9 to 31.9 mV.
-
-The split-supply crossings are not corners of the signoff configuration. We ran them on the cell without the equalizers, with the supplies written into copies of the benches, the first at the slow_cold process and temperature and the second on a deck taken from a fast_cold run with the temperature set to 105 C.
-
-| Bench | Crossing | Figure | Value | CPU time |
-|---|---|---|---|---|
-| detector_timing | ss, -40 C, vdrv 2.2 V, vlog 1.08 V | sample_delay_ps, sample_shift_ps | -43.2 ps, 0.5 ps | 58 s |
-| detector_timing | ff, 105 C, vdrv 1.8 V, vlog 1.32 V | sample_delay_ps, sample_shift_ps | -56.7 ps, 2.4 ps | 56 s |
-| detector_polarity | ss, -40 C, vdrv 2.2 V, vlog 1.08 V | decision_margin_ps, decision_hold_ps | 758 ps, 238 ps | 10 s |
-| detector_polarity | ff, 105 C, vdrv 1.8 V, vlog 1.32 V | decision_margin_ps, decision_hold_ps | 828 ps, 218 ps | 9 s |
-
-We also ran a few one-off transients and an AC run outside the benches, at typical unless stated:
-- The divider ratio from the drain to the drain-side hold capacitor while tracking is 0.2500 at 1 MHz, 0.2540 at 100 MHz and 0.2509 at 915 MHz. This was run before the latch changes, which do not load the divider.
-- The detector draws 420 uW from vdrv and vlog with the drain held at 20 mV (198 uW of it from vdrv), on the cell without the equalizers. The divider's own dissipation from a swinging drain is not included, and is estimated at about 40 uW at a 0.8 V drain supply.
-- The strobe input charge, integrated over 250 ps either side of the strobe's 0.9 V crossing with the benches' strobe inverter, is 203.6 fC on the rising edge and 199.9 fC on the falling edge. The cell without the equalizers gives 205.9 fC and 200.9 fC in the same run. An earlier run with another integration window gave 218 fC for that cell.
-- From the strobe's falling 0.7 V crossing to `decision` crossing half of vlog after a 20 mV drain step (settle_fall_ps and settle_rise_ps of detector_polarity), the slower of the two steps takes 619 ps at typical, 906 ps at slow_hot, 926 ps at slow_cold and 397 ps at fast_cold.
-- At slow_hot and vlog 1.08 V, with the drain crossing zero 96 ps before the strobe's 0.7 V crossing, both hold nodes are pulled about 0.15 V below ground as the strobe falls and the tail discharges, and both taps sit 40 to 55 mV above their DC level before the ramp. This was run on the cell without the equalizers.
-
-## Open points
-
-- The offset sigma misses the specification's 25 mV by 0.5 mV at typical (25.5 mV) and by 10.8 mV at fast_cold (35.8 mV). The means are 31.8 mV and 20.9 mV, mostly the settling residue of the drain swing. The input pair alone gives about 8.4 mV at the drain, so the divider, the hold switches and the swing's residue set most of the spread. Several samples land on the same bisection value (43.9 mV in 7 of 30 at typical), which points to a decision that does not change smoothly with the held level. This has not been traced.
-- The equalizers raise the sigma at fast_cold by about 3 mV on the same samples. A version with the output equalizer alone has not been run.
-- sample_delay_ps is -84.6 ps at slow_hot against -29 to -57 ps elsewhere, and the equalizers moved it by 1 ps, so the early sample there comes from the track-and-hold and the divider rather than from the latch. The replica chain has to absorb the whole spread to keep the sample 0 to 10 ps ahead of the switch gate.
-- The equalizers leave the strobe load within 1% of the cell before them, but that cell was already 26% above the cell with the 32 um tail (218 fC against 173 fC in the earlier run), for which the replica chain was sized. The strobe's falling edge and the strobe lead in the amp bench must be checked again.
-- At ss and -40 C, qb has risen to about 80% of vlog when the StrongARM's outputs start to reset, and q completes its fall during the reset. A smaller drain step, or a mismatch sample whose offset cancels most of the step, can leave the decision to the next cycle there.
-- The hold capacitor is about twice the latch input capacitance. Kickback from the latch reaches about 100 mV on the held node after regeneration and is cleared in the next tracking phase.
-- The split-supply crossings and the power figure have not been rerun with the equalizers.
-
-## Hold switches at 8 um
-
-The hold switches were widened from 4 to 8 um after the whole amplifier calibrated low at slow_hot. The wider switch halves the tracking lag and its spread over corners. On the schematic, detector_timing gives a sample_delay_ps of -32.0 ps at typical and -59.2 ps at slow_hot with 8 um switches, against -47.7 ps and -84.6 ps with 4 um. The whole sign-off run with 8 um switches gives these figures:
+All figures are from the schematic netlist, with junction areas and the wire estimates above, at the commit that adds the detector_divider bench (2 x 16 um divider units, 4 um trims). They were taken with `signoff sim` one bench at a time. CPU times are for one ngspice thread.
 
 | Bench | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| detector_timing | sample_shift_ps | -0.11 ps | -0.35 ps | 0.37 ps | 0.85 ps |
-| detector_polarity | decision_margin_ps | 757 ps | 640 ps | 663 ps | 869 ps |
-| detector_polarity | decision_hold_ps | 269 ps | 353 ps | 316 ps | 175 ps |
-| detector_offset, 30 samples | sigma of offset_mv | 29.6 mV | 25.7 mV | 13.5 mV (28 samples) | 41.3 mV |
-| detector_offset, 30 samples | mean of offset_mv | 27.7 mV | 37.6 mV | 22.7 mV | 12.4 mV |
+| detector_offset, 30 samples | sigma of offset_mv | 29.4 mV | 25.6 mV | 16.5 mV | 40.9 mV |
+| detector_offset, 30 samples | mean of offset_mv | 22.1 mV | 54.0 mV | 42.1 mV | -19.0 mV |
+| detector_polarity | decision_pos, decision_neg | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| detector_polarity | decision_margin_ps | 755 ps | 636 ps | 659 ps | 867 ps |
+| detector_polarity | decision_hold_ps | 272 ps | 358 ps | 323 ps | 177 ps |
+| detector_polarity | settle_fall_ps, settle_rise_ps | 563, 629 ps | 839, 938 ps | 849, 959 ps | 357, 406 ps |
+| detector_timing | sample_delay_ps | -34.4 ps | -61.6 ps | -38.2 ps | -20.8 ps |
+| detector_timing | sample_shift_ps | -0.11 ps | -0.35 ps | 0.38 ps | -0.32 ps |
+| detector_divider, vdd 0.7 V | divider_error_mv | 3.4 mV | -48.2 mV | -30.2 mV | 45.1 mV |
+| detector_divider, vdd 0.8 V | divider_error_mv | -0.3 mV | -60.5 mV | -41.0 mV | 47.9 mV |
+| detector_divider, vdd 0.9 V | divider_error_mv | -6.4 mV | -73.4 mV | -52.7 mV | 49.5 mV |
+| detector_divider, vdd 0.8 V | divider_step_mv | -4.6 mV | -5.3 mV | -3.4 mV | -5.4 mV |
 
-Two slow_cold samples failed at the operating point in that run. The bench now ramps vdrv and vlog in 100 ps, and a later run at slow_cold gave all 30 samples with a sigma of 15.4 mV.
+One offset run (8 bisection runs of one sample, sample 5) takes 8.0 s at typical and fast_cold, 5.3 s at slow_hot and 6.1 s at slow_cold, and one detector_divider run about 3.5 s.
 
-Two scratch runs at typical looked for the cause of the spread, and neither found it. Widening the divider's rhigh units to 2 x 16 um left the sigma at 29.0 mV over 30 samples, so the resistors' matching is not the limit. Starting the drain at the average of its swing, so that the divider's resistive path (about 18 ns) needs no settling, gave 30.7 mV, so the divider's start-up is not the cause either. That run also raised the offset without mismatch from 28 mV to 67 mV, which we do not understand yet.
+The landed circuit (commit 468a918) gives a sigma of 30.0 mV at typical, 25.3 mV at slow_hot and 15.5 mV at slow_cold with this bench, against 29.0, 23.9 and 15.4 mV with the earlier bench that read a divider still settling. Its offsets at typical are larger and spread the same (mean 54.0 mV).
 
-Ramping the supplies at power-up added a clk edge in about a third of the samples, so the bench read those samples one decision early. It now reads at the first clk edge after 3.6 ns, the same edge in every sample. With that, 30 samples give a sigma of 29.0 mV at typical and 40.8 mV at fast_cold (schematic, scratch configuration of the bench alone), so the spread is not an artefact of the read edge.
+The offset's split by device group at typical is in doc/failures/detector_offset.md. It was taken with mismatch on one group at a time (the kit's `mm_ok=0` on every other instance) over the same 30 seeds, on the landed circuit for the input pair (25.0 mV), the regeneration and reset devices (31.3 mV) and the track-and-hold (6.3 mV), and with the 2 x 16 um divider units before the trim for the divider (4.1 mV, against 8.9 mV with 1 x 8 um units).
+
+## Divider error
+
+The divider's error with a swinging drain is not a plain decompensation. Its small-signal ratio as loaded is close to 1:4 (a 100 mV step reads within 5% at the next sample), but the settled error at typical grew with the square of vdd before the trim (-12.5, -48 and -111 mV at vdd of 0.4, 0.8 and 1.2 V, 1 x 8 um units, 2.9 um trims). With the gate of M8 moved to the reference hold node in a scratch netlist, the error at 0.8 V fell from -48 to +0.8 mV, so the input pair is the nonlinear load. The hold node follows the tap up to about a quarter of the drain peak while the StrongARM is still in its evaluated state (tail and legs near vlog). M8 turns off as its gate rises, and the latch reset about 190 ps after the strobe rise changes its channel charge again while the tap is high. The reference side sees neither, so the tap on the drain side ends each swing low. An NMOS that resets the tail with the latch clock left the error unchanged, and hold switches in series with latch-clock switches made it linear but -132 mV at 0.8 V, because the tap then sees the rise without the hold load.
+
+The 4 um trims null the error at typical and 0.8 V, and it stays within 7 mV over 0.7 to 0.9 V there. It moves with the corner because the latch clock's delay does, and it misses the 18 mV row at slow_hot, slow_cold and fast_cold. A fix must keep the input pair in one state while the hold node tracks, for example by resetting the StrongARM at the strobe's rise, which needs the longer evaluation window described in doc/failures/detector_offset.md.
+
+## Layout
+
+The cell is not drawn yet, and the wire estimates C11 to C15 stay in the schematic until it is. The matching the offset needs:
+- M8 and M9 common-centroid (ABBA per finger pair) with dummies at both ends, since the pair's length mismatch is the second largest term.
+- M10 with M11 and M12 with M13 each common-centroid and placed symmetric about the latch axis, with matched output and leg wiring (C11 to C14 stand for equal loads).
+- R1 to R4 and R5 to R8 interleaved in one array of eight identical 2 x 16 um units, the drain-side and replica strings alternating, with dummy units at both ends.
+- C1 to C4 and C5 to C8 in one capacitor array, each side made of the same 8 x 8 um units and the same 4 x 4 um trim, the two sides placed mirror-symmetric.
+- M1 and M2 matched and mirror-symmetric, with C9 and C10 beside them as a matched pair, and the tapd and tapr routing of equal length.
+
+## Open points
+
+- The offset sigma misses 25 mV at typical (29.4 mV), slow_hot (25.6 mV) and fast_cold (40.9 mV). Three attempts are recorded in doc/failures/detector_offset.md.
+- The divider error row misses at slow_hot, slow_cold and fast_cold (above).
+- The split-supply crossings and the power figure have not been rerun since the equalizers.
+- The strobe load has not been measured again since the equalizers. The divider change does not load the strobe.
