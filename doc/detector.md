@@ -89,7 +89,7 @@ The 4 um trims null the error at typical and 0.8 V, and it stays within 7 mV ove
 
 ## Layout
 
-The cell is not drawn yet, and the wire estimates C11 to C15 stay in the schematic until it is. The matching the offset needs:
+The sizes above are the ones to draw. The offset row stays open with its three attempts until the rest of the specification is built, so the cell is drawn as it stands. The wire estimates C11 to C15 stay in the schematic until the layout lands. The matching the offset needs:
 - M8 and M9 common-centroid (ABBA per finger pair) with dummies at both ends, since the pair's length mismatch is the second largest term.
 - M10 with M11 and M12 with M13 each common-centroid and placed symmetric about the latch axis, with matched output and leg wiring (C11 to C14 stand for equal loads).
 - R1 to R4 and R5 to R8 interleaved in one array of eight identical 2 x 16 um units, the drain-side and replica strings alternating, with dummy units at both ends.
