@@ -67,7 +67,7 @@ foreach bit {0 1 2 3 4} {
     set switch($bit) [mos sg13_hv_nmos 22 0.45 nf $fingers topc 0 botc 1 conn_gates 1]
 }
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 6.3 l 6.3]
-set fixed [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14]
+set fixed [magic::gencell_makecell sg13g2::cap_cmim w 9 l 9]
 
 # CODE SLICE
 # One bit: two vlog inverters, the cross-coupled level shifter and the gate inverter on vdrv.
@@ -356,8 +356,8 @@ foreach bit {0 1 2 3 4} {
 
 # FIXED CAPACITOR
 place $fixed C0 117.0 113.2
-rect m5 103.1 111.2 110.4 115.2
-cut via6 117.0 113.2 12.6 12.6
+rect m5 103.1 111.2 112.8 115.2
+cut via6 117.0 113.2 7.6 7.6
 rect m7 105.0 101.2 129.0 141.0
 
 # DRAIN STRAP

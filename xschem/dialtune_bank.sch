@@ -6,7 +6,7 @@ S {}
 E {}
 T {unit branch: 60.5 fF cap_cmim over a 44 um sg13_hv switch, so the bank at code 31 keeps a Q of 40 at slow_hot (72 at typical, bank_step, extracted); 22 um gave 18} 0 -560 0 0 0.25 0.25 {}
 T {binary weights by repeated unit capacitors and by finger count, so every branch has the same Ron C} 0 -530 0 0 0.25 0.25 {}
-T {fixed 14 x 14 um: code 0 is 0.85 pF with the off branches, so the zero-voltage point with the 20 nH choke falls near mid-code} 0 -500 0 0 0.25 0.25 {}
+T {fixed 9 x 9 um: keeps the zero-voltage code above 4 at the fast and hot crossings and below 20 at slow_cold} 0 -500 0 0 0.25 0.25 {}
 T {level shifters: 4 um hv pull-downs against 1 um by 1 um hv pull-ups, so 1.08 V of vlog overcomes 2.2 V of vdrv at -40 C} 0 -470 0 0 0.25 0.25 {}
 T {gate inverters 8/4 um: charge the MSB gate (about 3 pF) in about 4 ns, inside one 17.5 ns decision tick} 0 -440 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -560 0 0 {name=p1 lab=drain}
@@ -20,8 +20,8 @@ C {iopin.sym} -300 -420 0 0 {name=p8 lab=vlog}
 C {iopin.sym} -300 -400 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=C0
 model=cap_cmim
-w=14u
-l=14u
+w=9u
+l=9u
 m=1
 spiceprefix=X
 }
