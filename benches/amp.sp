@@ -34,10 +34,12 @@ vgth gth 0 pwl(0 0 240n 1.5)
 .control
 save v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0) v(gth) i(vdth)
 + v(xdut.xload.choke) v(xdut.xload.series) v(xdut.xload.series_r) l.xdut.xload.lchoke#branch l.xdut.xload.lseries#branch
++ v(xdut.xdetector.tapd) v(xdut.xdetector.tapr) v(xdut.xdetector.held) v(xdut.xdetector.holdr)
 tran 10p 240n
 
 write amp.raw v(rfout) v(xdut.drain) v(xdut.gate) v(xdut.strobe) v(rst_n) v(done) v(vdd) v(vdrv) v(vlog) i(vvdd) i(vvdrv) i(vvlog) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xload.choke) v(xdut.xload.series) v(xdut.xload.series_r) l.xdut.xload.lchoke#branch l.xdut.xload.lseries#branch
++ v(xdut.xdetector.tapd) v(xdut.xdetector.tapr) v(xdut.xdetector.held) v(xdut.xdetector.holdr)
 write vth.raw v(gth) i(vdth)
 .endc
 .end

@@ -15,7 +15,10 @@ VECTORS = ("time", "v(rfout)", "v(xdut.drain)", "v(xdut.gate)", "v(xdut.strobe)"
            "v(vdd)", "v(vdrv)", "v(vlog)", "i(vvdd)", "i(vvdrv)", "i(vvlog)",
            "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
            "v(xdut.xload.choke)", "v(xdut.xload.series)", "v(xdut.xload.series_r)",
-           "i(l.xdut.xload.lchoke)", "i(l.xdut.xload.lseries)")
+           "i(l.xdut.xload.lchoke)", "i(l.xdut.xload.lseries)",
+           "v(xdut.xdetector.tapd)", "v(xdut.xdetector.tapr)", "v(xdut.xdetector.held)",
+           "v(xdut.xdetector.holdr)")
+HOLD_DELAY = 100e-12  # after the strobe fall the hold switches are off, and the latch still resets
 
 
 def code(vectors, level):
@@ -76,6 +79,11 @@ def figures():
     lead = measure.lead(time, vectors["v(xdut.gate)"], threshold, vectors["v(xdut.strobe)"], threshold,
                         PERIOD, CYCLES)
 
+    held = vectors["v(xdut.xdetector.held)"] - vectors["v(xdut.xdetector.holdr)"]
+    tracked = vectors["v(xdut.xdetector.tapd)"] - vectors["v(xdut.xdetector.tapr)"]
+    sample = measure.sample_lead(time, vectors["v(xdut.gate)"], threshold, vectors["v(xdut.strobe)"],
+                                 threshold, held, tracked, HOLD_DELAY, PERIOD, CYCLES)
+
     # CALIBRATION
     logic_level = 0.5 * measure.mean(time, vectors["v(vlog)"], PERIOD, CYCLES)
 
@@ -98,6 +106,7 @@ def figures():
         "von_v": turn_on,
         "von_ratio": abs(turn_on) / supply,
         "strobe_lead_ps": 1e12 * lead,
+        "sample_lead_ps": 1e12 * sample,
         "duty_pct": 100 * measure.duty(time, vectors["v(xdut.gate)"], threshold, PERIOD, CYCLES),
         "code": code(vectors, logic_level),
         "cal_cycles": calibration_cycles(time, vectors["v(rst_n)"], vectors["v(done)"], logic_level),

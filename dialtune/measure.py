@@ -232,6 +232,39 @@ def lead(time, gate, gate_level, strobe, strobe_level, period, cycles):
     return float(np.mean(leads))
 
 
+def sample_lead(time, gate, gate_level, strobe, strobe_level, held, tap, hold_delay, period, cycles):
+    """Mean time from the effective sampling instant to each gate rise.
+
+    `held` and `tap` are the held and tracked differences of the detector's two sides. A
+    hold_delay after each strobe fall the hold is open, and the instant at which the falling
+    tracked difference had the held value is the effective sample. A sample before turn-on
+    gives a positive lead.
+    """
+    time = np.asarray(time, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    rises = window_crossings(time, gate, gate_level, "rising", period, cycles)
+    falls = crossings(time, strobe, strobe_level, "falling")
+    leads = []
+    for rise in rises:
+        before = falls[(falls > rise - period / 2) & (falls < rise + period / 2)]
+        if before.size == 0:
+            continue
+        hold = before[0] + hold_delay
+        if hold > time[-1]:
+            continue
+        value = np.interp(hold, time, held)
+        inside = (time >= hold - period / 2) & (time <= hold)
+        # The first fall through the held value counts, because after turn-on the drain stays
+        # near the calibrated level and may cross it again.
+        found = crossings(time[inside], tap[inside] - value, 0.0, "falling")
+        if found.size == 0:
+            raise MeasurementError(f"tracked difference never falls to the value held at {hold:.4g} s")
+        leads.append(rise - found[0])
+    if not leads:
+        raise MeasurementError("no gate rise in the window has a strobe fall within half a period")
+    return float(np.mean(leads))
+
+
 # WORST CASE
 def peak(values):
     return float(np.max(values))

@@ -5,7 +5,7 @@ import pytest
 
 from dialtune import measure
 from dialtune.measure import MeasurementError
-from waves import PERIOD, sample, trapezoid_corners, uneven_grid
+from waves import PERIOD, sample, track_and_hold, trapezoid_corners, uneven_grid
 
 CYCLES = 32
 
@@ -203,3 +203,31 @@ def test_gate_rise_at_record_end_is_left_out_of_the_lead():
     gate = sample(time, gate_corners)
     strobe = 2.0 - sample(time, strobe_corners)
     assert measure.lead(time, gate, 0.5, strobe, 0.5, PERIOD, CYCLES) == pytest.approx(-60e-12, abs=1e-15)
+
+
+# SAMPLING INSTANT
+@pytest.mark.parametrize("early", [8e-12, -5e-12])
+def test_sample_lead_of_a_track_and_hold(early):
+    time = uneven_grid(40 * PERIOD, 400)
+    phase = (time / PERIOD) % 1.0
+    turn_on = 0.5
+    tap = 0.6 * np.cos(2 * np.pi * (phase - turn_on + 0.25)) + 0.05
+    gate = np.where(phase >= turn_on, 2.0, 0.0)
+    cycles_start = np.arange(40) * PERIOD
+    strobe_falls = cycles_start + turn_on * PERIOD - early - 30e-12
+    strobe = np.ones_like(time) * 2.0
+    for fall in strobe_falls:
+        strobe[(time >= fall) & (time < fall + 0.4 * PERIOD)] = 0.0
+    held = track_and_hold(time, tap, cycles_start + turn_on * PERIOD - early)
+    lead = measure.sample_lead(time, gate, 1.0, strobe, 1.0, held, tap, 100e-12, PERIOD, CYCLES)
+    assert lead == pytest.approx(early, abs=1.5e-12)
+
+
+def test_sample_lead_without_a_matching_level_raises():
+    time = uneven_grid(40 * PERIOD, 400)
+    phase = (time / PERIOD) % 1.0
+    gate = np.where(phase >= 0.5, 2.0, 0.0)
+    strobe = np.where((phase >= 0.45) & (phase < 0.9), 0.0, 2.0)
+    tap = 0.1 * np.ones_like(time)
+    with pytest.raises(MeasurementError):
+        measure.sample_lead(time, gate, 1.0, strobe, 1.0, tap + 0.5, tap, 100e-12, PERIOD, CYCLES)

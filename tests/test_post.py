@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from rawfile import write_raw
-from waves import PERIOD, sample, trapezoid_corners, uneven_grid
+from waves import PERIOD, sample, track_and_hold, trapezoid_corners, uneven_grid
 
 ROOT = Path(__file__).resolve().parents[1]
 CRITICAL = 100e-9 * 1000 / 0.45
@@ -20,6 +20,7 @@ TURN_ON = GATE_START + 25e-12
 RESET_RELEASE = 1e-9 + 50e-12
 DONE_RISE = RESET_RELEASE + 2.5 * 16 * PERIOD
 CODE = (1, 0, 1, 1, 0)  # code4 to code0
+SAMPLE_LEAD = 5e-12  # the track-and-hold opens this long before turn-on
 CHOKE_OHMS = 7.67
 SERIES_OHMS = 7.43
 
@@ -62,6 +63,14 @@ def amp_vectors():
     vectors["v(xdut.xload.choke)"] = vectors["v(xdut.drain)"] + CHOKE_OHMS * choke_current
     vectors["v(xdut.xload.series_r)"] = 0.3 * np.cos(phase)
     vectors["v(xdut.xload.series)"] = vectors["v(xdut.xload.series_r)"] + SERIES_OHMS * series_current
+
+    # DETECTOR
+    tap = 0.25 * vectors["v(xdut.drain)"]
+    opens = TURN_ON - SAMPLE_LEAD + np.arange(60) * PERIOD
+    vectors["v(xdut.xdetector.tapd)"] = tap + 0.02
+    vectors["v(xdut.xdetector.held)"] = track_and_hold(time, tap, opens) + 0.02
+    vectors["v(xdut.xdetector.tapr)"] = 0.02 * ones
+    vectors["v(xdut.xdetector.holdr)"] = 0.02 * ones
     return vectors
 
 
@@ -115,6 +124,7 @@ def test_amp_figures(amp_folder):
         "von_v": 0.05,
         "von_ratio": 0.0625,
         "strobe_lead_ps": 8.0,
+        "sample_lead_ps": 1e12 * SAMPLE_LEAD,
         "duty_pct": 40.0,
         "code": 22,
         "cal_cycles": 3,
@@ -122,7 +132,7 @@ def test_amp_figures(amp_folder):
     assert list(figures) == list(expected)
     tolerance = {"pout_dbm": 0.02, "h2_dbc": 0.05, "h3_dbc": 0.05, "eff_pct": 0.05, "loss_choke_mw": 0.01,
                  "loss_series_mw": 0.002, "loss_drain_node_mw": 0.01, "load_total_mw": 0.005,
-                 "overall_eff_pct": 0.05, "strobe_lead_ps": 0.01, "duty_pct": 1e-4}
+                 "overall_eff_pct": 0.05, "strobe_lead_ps": 0.01, "sample_lead_ps": 1.0, "duty_pct": 1e-4}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=tolerance.get(name, 1e-3)), name
 

@@ -34,3 +34,12 @@ def trapezoid_corners(first_rise, rise, width, fall, low, high, period, end):
 
 def sample(time, corners):
     return np.interp(time, *corners)
+
+
+def track_and_hold(time, tap, opens):
+    """Tap tracked until each opening instant, then held for half a period."""
+    held = np.array(tap, dtype=float)
+    for start in opens:
+        inside = (time >= start) & (time < start + 0.5 * PERIOD)
+        held[inside] = np.interp(start, time, tap)
+    return held
