@@ -236,9 +236,9 @@ def sample_lead(time, gate, gate_level, strobe, strobe_level, held, tap, hold_de
     """Mean time from the effective sampling instant to each gate rise.
 
     `held` and `tap` are the held and tracked differences of the detector's two sides. A
-    hold_delay after each strobe fall the hold is open, and the instant at which the falling
-    tracked difference had the held value is the effective sample. A sample before turn-on
-    gives a positive lead.
+    hold_delay after each strobe fall the hold is open, and the last instant before it at which
+    the tracked difference had the held value is the effective sample. The tracking lag makes
+    this a few picoseconds early. A sample before turn-on gives a positive lead.
     """
     time = np.asarray(time, dtype=float)
     tap = np.asarray(tap, dtype=float)
@@ -254,12 +254,14 @@ def sample_lead(time, gate, gate_level, strobe, strobe_level, held, tap, hold_de
             continue
         value = np.interp(hold, time, held)
         inside = (time >= hold - period / 2) & (time <= hold)
-        # The first fall through the held value counts, because after turn-on the drain stays
-        # near the calibrated level and may cross it again.
-        found = crossings(time[inside], tap[inside] - value, 0.0, "falling")
+        # The last pass through the held value before the hold counts, in either direction,
+        # because a late sample sees the drain rise again once the switch conducts.
+        difference = tap[inside] - value
+        found = np.concatenate((crossings(time[inside], difference, 0.0, "falling"),
+                                crossings(time[inside], difference, 0.0, "rising")))
         if found.size == 0:
-            raise MeasurementError(f"tracked difference never falls to the value held at {hold:.4g} s")
-        leads.append(rise - found[0])
+            raise MeasurementError(f"tracked difference never reaches the value held at {hold:.4g} s")
+        leads.append(rise - np.max(found))
     if not leads:
         raise MeasurementError("no gate rise in the window has a strobe fall within half a period")
     return float(np.mean(leads))

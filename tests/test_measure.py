@@ -223,6 +223,19 @@ def test_sample_lead_of_a_track_and_hold(early):
     assert lead == pytest.approx(early, abs=1.5e-12)
 
 
+def test_late_sample_on_a_rising_drain_gives_a_negative_lead():
+    time = uneven_grid(40 * PERIOD, 400)
+    phase = (time / PERIOD) % 1.0
+    # The tracked difference bottoms out just before turn-on and rises again after it.
+    tap = 0.3 * np.cos(2 * np.pi * (phase - 0.48))
+    gate = np.where(phase >= 0.5, 2.0, 0.0)
+    opens = np.arange(40) * PERIOD + 0.5 * PERIOD + 20e-12
+    strobe = np.where((phase >= 0.5 + 10e-12 / PERIOD) & (phase < 0.9), 0.0, 2.0)
+    held = track_and_hold(time, tap, opens)
+    lead = measure.sample_lead(time, gate, 1.0, strobe, 1.0, held, tap, 100e-12, PERIOD, CYCLES)
+    assert lead == pytest.approx(-20e-12, abs=1.5e-12)
+
+
 def test_sample_lead_without_a_matching_level_raises():
     time = uneven_grid(40 * PERIOD, 400)
     phase = (time / PERIOD) % 1.0

@@ -65,7 +65,7 @@ def amp_vectors():
     vectors["v(xdut.xload.series)"] = vectors["v(xdut.xload.series_r)"] + SERIES_OHMS * series_current
 
     # DETECTOR
-    tap = 0.25 * vectors["v(xdut.drain)"]
+    tap = -0.2 * np.sin(2 * np.pi * (time - TURN_ON) / PERIOD)
     opens = TURN_ON - SAMPLE_LEAD + np.arange(60) * PERIOD
     vectors["v(xdut.xdetector.tapd)"] = tap + 0.02
     vectors["v(xdut.xdetector.held)"] = track_and_hold(time, tap, opens) + 0.02
