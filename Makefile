@@ -66,11 +66,12 @@ sweep: deps all
 	signoff sim benches/crossings.toml code_sweep --corner $(CORNER) --samples 0 \
 	  --out build/signoff/sweep_$(CORNER)
 
+# Every crossing is run even when one misses a row, and the target fails at the end.
 crossings: deps all
-	for corner in $(CROSSINGS); do \
+	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
-	    --out build/signoff/crossing_$$corner -j 4 || exit 1; \
-	done
+	    --out build/signoff/crossing_$$corner -j 4 || status=1; \
+	done; exit $$status
 
 signoff: deps all
 	signoff run signoff/dialtune.toml

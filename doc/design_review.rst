@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it, and a second review of the plan followed. The table keeps one line for each finding that held, with the fix and the run that covers it. Runs marked *not made yet* are still open in ``signoff/pending`` or in the crossings below.
+The plan was reviewed before design work by reviewers who worked concrete cases through it, a second review of the plan followed, and the first landed circuit was reviewed from its netlists, benches and raw files. The table keeps one line for each finding that held, with the fix and the run that covers it. Runs marked *not made yet* are still open in ``signoff/pending`` or in the crossings below.
 
 .. list-table::
    :header-rows: 1
@@ -90,5 +90,40 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - Offset with a swinging drain (found here)
      - With the drain swung to 3.5 vdd before each held level, the offset sigma over 30 samples is 29.6 mV at typical and 41.3 mV at fast_cold, against 20 mV (8 samples) with the drain held at DC.
      - Serious
-     - Open. The cause is not found. The divider's resistor matching and its start-up were ruled out (doc/detector.md).
+     - Superseded by the settled-divider line below.
      - ``detector_offset_sigma`` at every corner, pending.
+   * - Turn-off loss at slow_hot (review of the first circuit, case 1)
+     - At slow_hot the switch took 3.3 mW of 11.1 mW at the drain, 2.3 mW of it while the gate fell, so drain efficiency at 0.8 V was 33.9%.
+     - Serious
+     - A probed scratch bench showed that at the zero-voltage code a faster fall leaves the efficiency within 0.1 point, so the skew alone is not the fix. The final stage is skewed to 480/300 um (fall 120 ps at slow_hot), the choke went from 11.95 to 20 nH, the bank's unit switches from 22 to 44 um and its fixed capacitor to 9 um (doc/failures/efficiency_slow_hot.md, doc/driver.md).
+     - ``drain_efficiency_0v8`` at every corner (38.6% at slow_hot, amp bench with the drawn switch and bank). The amp bench prints the choke, series-branch and drain-node losses (``loss_choke_mw``, ``loss_series_mw``, ``loss_drain_node_mw``). The switch and bank are not split in the bench, because extraction renames their devices. Project row ``driver_fall`` (at most 150 ps). ``driver_rise`` is pending at slow_hot (181 ps), traded for the fall.
+   * - Driver takes 64% of the DC power (review of the first circuit, case 2)
+     - 24.6 of 38.6 mW at typical came from vdrv, so a wider switch or faster edge had no room.
+     - Serious
+     - The vdrv split is recorded once (doc/driver.md). The final stage's charge per cycle equals its load's, so its shoot-through is small, and separate pre-drivers cost 2.7 to 3.9 mW without a gain. The 20 nH choke cut the drain current, so the total fell to 37.3 mW.
+     - ``dc_power`` at typical (37.3 mW in the four-corner amp run).
+   * - Detector samples after turn-on (review of the first circuit, case 3)
+     - The loop ended above the zero crossing of the code sweep at typical.
+     - Moderate
+     - The divider error was separated first (``detector_divider`` bench). Changing the strobe lead by 30 ps each way was tried: a later strobe sent the loop to code 0 at typical and slow_hot, because a late sample sees the drain rise again once the switch conducts. The detector's own sampling delay spreads over 41 ps across the corners (detector_timing), so no single lead puts the sample 0 to 10 ps before turn-on at every corner, and the lead was left as it was. The amp bench prints ``sample_lead_ps``, which is ill-defined where the drain is flat near turn-on.
+     - ``turn_on_voltage`` at every corner (0.09 to 0.13 of vdd). At fast_cold the loop rails to code 0, where the drain at turn-on is still -78 mV, because the lowest codes sit on the body diode. Open in ``signoff/pending`` as ``sample_timing``.
+   * - Offset bench read an unsettled divider (review of the first circuit, case 4)
+     - The held difference drifted over ten carrier cycles where the bench read it, and the divider was decompensated as loaded.
+     - Serious
+     - The offset bench starts each bisection step from the settled state of the previous one. Divider units are 2 x 16 um with 4 um bottom trims. A split by device group at typical shows the StrongARM's length mismatch dominates (doc/detector.md, doc/failures/detector_offset.md).
+     - ``detector_offset_sigma`` (29.4, 25.6, 16.5 and 40.9 mV, pending after three attempts) and project row ``detector_divider_error`` (pending at slow_hot, slow_cold and fast_cold).
+   * - Size notes describe other devices (review of the first circuit, case 5)
+     - The driver's and buffer's notes gave sizes that were not drawn, and the detector's notes gave old apertures.
+     - Moderate
+     - Every note in the driver, buffer, bank and detector schematics was rewritten for the sizes as they stand, and doc/detector.md gives the present apertures.
+     - Read of each schematic after the last resize. No automatic check.
+   * - Bank units share one mismatch draw (review of the first circuit, case 6)
+     - XCB1 to XCB4 used m=2 to m=16.
+     - Minor
+     - Every unit is its own instance, as in the drawn array.
+     - Bank LVS in ``signoff/dialtune_bank.toml``. The mismatch run of the bank is not made.
+   * - No zero crossing with slow transistors and fast passives (found here)
+     - ss, 105 C, 0.7 V with bcs resistors and capacitors: the drain at turn-on stays above 329 mV at every code, so the loop cannot reach zero voltage.
+     - Serious
+     - Open. Scratch runs point at the series capacitor at bcs (a larger Cs brings a crossing back) and at the buffer's rhigh at bcs, which moves the conduction duty from 49% to 45%.
+     - Code sweep at ``slow_bcs`` (doc/code_sweep.md, doc/crossings.md). Open in ``signoff/pending``.
