@@ -34,38 +34,34 @@ The buffer, driver, switch, bank and detector are xschem schematics in `xschem/`
 
 ## Results
 
-Every figure below is from the schematic netlists (with junction areas and estimated wire loads), taken by the whole sign-off run (`signoff run signoff/dialtune.toml`, run by `.ci/run` on a clean clone) at commit 468a918. The amp bench figures are at each corner's own supply. Nothing is drawn or extracted yet.
+The switch and bank are drawn and simulated from their capacitance-only extraction. The buffer, driver and detector are schematics with junction areas and estimated wire loads, and the load network is lumped. The detector is drawn too (`layout/dialtune_detector.tcl`), but its extraction misses the held decision at the slow corners, so the amplifier still simulates its schematic. The amp figures come from one `signoff sim signoff/dialtune.toml amp` run at the four corners (their own supply, with the efficiency at 0.8 V and the peak drain voltage at 0.9 V), the driver figures from the driver bench on the same circuit, and the detector figures from the detector benches on the schematic (`doc/detector.md`). The whole sign-off run in CI repeats every one of them.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Output power, calibrated | at least 4 dBm | 7.75 dBm | 4.64 dBm | 5.41 dBm | 10.35 dBm |
-| Second harmonic | at most -22 dBc at typical | -22.9 dBc | -23.1 dBc | -23.4 dBc | -22.5 dBc |
-| Drain efficiency at 0.8 V | at least 35% | 43.0% | 33.9% | 41.1% | 47.4% |
-| Total DC power | at most 40 mW at typical | 38.6 mW | 24.8 mW | 26.1 mW | 56.4 mW |
-| Output power over all DC power (stretch) | at least 30% at typical | 15.4% | 11.7% | 13.3% | 19.2% |
-| Peak drain voltage at 0.9 V | at most 3.6 V | 2.83 V | 2.55 V | 2.73 V | 3.01 V |
-| Drain voltage at turn-on over vdd | at most 0.25 | 0.131 | 0.049 | 0.132 | 0.043 |
-| Calibrated code | | 17 | 16 | 19 | 14 |
+| Output power, calibrated | at least 4 dBm | 7.43 dBm | 4.44 dBm | 5.15 dBm | 10.12 dBm |
+| Second harmonic | at most -22 dBc at typical | -22.8 dBc | -23.1 dBc | -23.4 dBc | -20.6 dBc |
+| Drain efficiency at 0.8 V | at least 35% | 45.8% | 38.6% | 45.2% | 45.7% |
+| Total DC power | at most 40 mW at typical | 37.3 mW | 23.9 mW | 25.4 mW | 56.1 mW |
+| Output power over all DC power (stretch) | at least 30% at typical | 14.8% | 11.6% | 12.9% | 18.3% |
+| Peak drain voltage at 0.9 V | at most 3.6 V | 2.70 V | 2.50 V | 2.60 V | 3.27 V |
+| Drain voltage at turn-on over vdd | at most 0.25 | 0.119 | 0.102 | 0.134 | 0.086 |
+| Calibrated code | | 14 | 15 | 17 | 0 |
 | Logic cycles to the calibrated code | at most 16 | 10 | 10 | 10 | 10 |
-| Strobe lead over the gate | | -76 ps | -99 ps | -61 ps | -61 ps |
-| Conduction duty (amp bench) | | 52.4% | 51.6% | 49.9% | 51.8% |
-| Conduction duty (driver bench) | 45 to 55% (own row) | 52.4% | 51.6% | 49.9% | 51.8% |
-| Final stage rise, 20 to 80% | at most 150 ps (own row) | 108 ps | 160 ps | 119 ps | 73 ps |
-| Buffer phase margin | at least 45 deg | 70 deg | 74 deg | 55 deg | 69 deg |
-| Buffer settling after the vdrv ramp | at most 50 ns | 14 ns | 14 ns | 19 ns | 12 ns |
-| Detector offset sigma, 30 samples | at most 25 mV | 29.0 mV | 23.9 mV | 15.4 mV | 40.8 mV |
-| Detector sampling shift, vlog 1.08 to 1.32 V | within 5 ps (own row) | -0.1 ps | -0.3 ps | 0.4 ps | 0.8 ps |
-| Decision settled before its clk edge | at least 200 ps (own row) | 757 ps | 640 ps | 663 ps | 869 ps |
+| Conduction duty (driver bench) | 45 to 55% (own row) | 52.3% | 49.3% | 48.6% | 52.7% |
+| Final stage rise, 20 to 80% | at most 150 ps (own row) | 136 ps | 181 ps | 145 ps | 106 ps |
+| Final stage fall, 80 to 20% | at most 150 ps (own row) | 83 ps | 120 ps | 86 ps | 66 ps |
+| Detector offset sigma, 30 samples | at most 25 mV | 29.4 mV | 25.6 mV | 16.5 mV | 40.9 mV |
+| Divider error at the drain, 0.8 V | within 18 mV (own row) | -0.3 mV | -60 mV | -41 mV | 48 mV |
 
-The second harmonic and the DC power are limits at typical only, and the efficiency row is judged at 0.8 V at every corner. The other amp figures at 0.8 V and 0.9 V are in the run's `spec/values.csv`. With 8 mismatch samples at typical the drain at turn-on stays within 0.19 of vdd. One amp run at typical took 147 s of CPU time (ngspice user time, one thread), against a limit of 4 minutes, and the whole of `.ci/run` took 13 minutes on 8 cores (94 CPU minutes).
+The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.09 mW in the choke's series resistance, 2.62 mW in the series branch and 1.77 mW at the drain node (switch, bank and detector), against 5.57 mW into the load. One amp run at typical took 127 s of CPU time (ngspice user time, one thread), against 4 minutes.
 
-The turn-on instant is the switch gate crossing the switch's own threshold at that corner. The amp bench finds the threshold from a second switch at 0.1 V drain, whose gate ramps from 0 to 1.5 V over the same transient, as the gate voltage at a drain current of 100 nA times W/L (W 1000 um, L 0.45 um). The strobe lead is the gate's threshold crossing less the strobe's falling crossing of the same level, so a negative lead means the strobe crosses after the gate. The detector's track-and-hold samples 32 ps ahead of the strobe's crossing at typical and 59 ps at slow_hot (detector_timing bench), so the effective sample falls close to turn-on.
+At fast_cold the loop ends at code 0. The detector samples about 20 ps after turn-on there, and the lowest codes sit on the switch's body diode, so the drain at turn-on is still -78 mV and the row is met. The sampling instant spreads over the corners more than the 0 to 10 ps window the plan asked for (`doc/design_review.rst`).
 
-The open rows are the drain efficiency at slow_hot, the detector offset sigma and the driver's rise at slow_hot. They, and every part not built yet, are listed in `signoff/pending` with their reasons.
+The open rows are the detector offset sigma, the divider error, the driver's rise and the calibration at slow transistors with fast passives (`doc/crossings.md`). They, and every part not built yet, are listed in `signoff/pending` with their reasons. The code sweeps at six corners are in `doc/code_sweep.md`, the crossings in `doc/crossings.md`, and the blocks in `doc/driver.md`, `doc/switch.md`, `doc/bank.md` and `doc/detector.md`.
 
 ## Getting started
 
-The tools come with the machine: xschem, ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The Python measurement package `dialtune` needs numpy and scipy, and the tests need pytest; the Makefile installs them with pip.
+The tools come with the machine: xschem, ngspice 45 with d_cosim, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`, for the layout pictures), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which only SIGNOFF PASS signs off. The Python measurement package `dialtune` needs numpy and scipy, and the tests need pytest; the Makefile installs them with pip.
 
 Run the calibrated amplifier at typical and print its figures:
 
@@ -79,11 +75,11 @@ Run the tests:
 make test
 ```
 
-`make sweep` runs all 32 codes with the logic held at typical and prints the drain voltage at turn-on against code (doc/code_sweep.md). `make signoff` runs the whole sign-off.
+`make sweep CORNER=name` runs all 32 codes with the logic held and prints the drain voltage at turn-on against code (doc/code_sweep.md), and `make crossings` runs every block's shortest bench and the amp bench at the crossing corners (doc/crossings.md). `make pictures` draws the layout PNGs in `doc/`, and `make signoff` runs the whole sign-off.
 
 ## Sign-off
 
-`signoff run signoff/dialtune.toml` judges every row of the specification's locked limits (`signoff/dialtune.limits.toml`, copied unchanged) and the project's own rows at the typical, slow_hot, slow_cold and fast_cold corners, with mismatch samples where a row asks for them. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. CI runs `.ci/run`, which builds the netlists and the logic from source, runs the tests and the sign-off, and prints `signoff/pending`.
+`signoff run signoff/dialtune.toml` judges every row of the specification's locked limits (`signoff/dialtune.limits.toml`, copied unchanged) and the project's own rows at the typical, slow_hot, slow_cold and fast_cold corners, with mismatch samples where a row asks for them. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The drawn cells have configurations of their own, `signoff/dialtune_switch.toml`, `signoff/dialtune_bank.toml` and `signoff/dialtune_detector.toml` (kind analog), which check zero DRC errors in the kit's KLayout deck, an LVS match and one row on the block alone at the locked corners. CI runs `.ci/run`, which builds the netlists, the layouts and the logic from source, runs the tests and every sign-off configuration, and prints `signoff/pending`.
 
 ## Files
 
@@ -91,8 +87,9 @@ make test
 |---|---|
 | xschem | leaf cells |
 | spice | load network and top level |
+| layout | one Magic script for each drawn cell, and the picture script |
 | rtl | calibration logic and its d_cosim wrapper |
-| benches | ngspice testbenches, the logic bridges and the code-sweep configuration |
+| benches | ngspice testbenches, the logic bridges, and the code-sweep and crossing configurations |
 | dialtune | Python measurement package used by the benches |
 | tests | pytest tests of the package |
 | signoff | sign-off configuration, locked limits and open items |
