@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - 20 amp runs of 5 minutes each.
      - Moderate
      - 240 ns transient, trapezoidal integration with the default reltol and a 10 ps step ceiling, 1 mm switch in 40 fingers.
-     - CPU time of one amp run at typical, timed on the run's own deck outside signoff, because the sign-off logs do not record it: about 150 s against 240 s. The whole of ``.ci/run`` takes 13 minutes on 8 cores.
+     - CPU time of one amp run at typical with the drawn switch and bank: 127 s against 240 s (``signoff sim``, user time). The threshold copy in the amp bench is the kit device, so the switch's 40 extracted fingers appear once. The whole of ``.ci/run`` takes 8.6 minutes on 8 cores.
    * - Latch sampling instant moves with vlog (second review, case 1)
      - vdrv at 1.8 V and vlog from 1.08 to 1.32 V moves a vlog-supplied tail's turn-on by 240 mV, about 33 ps.
      - Serious

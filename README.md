@@ -53,7 +53,7 @@ The switch and bank are drawn and simulated from their capacitance-only extracti
 | Detector offset sigma, 30 samples | at most 25 mV | 29.4 mV | 25.6 mV | 16.5 mV | 40.9 mV |
 | Divider error at the drain, 0.8 V | within 18 mV (own row) | -0.3 mV | -60 mV | -41 mV | 48 mV |
 
-The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.09 mW in the choke's series resistance, 2.62 mW in the series branch and 1.77 mW at the drain node (switch, bank and detector), against 5.57 mW into the load. One amp run at typical took 127 s of CPU time (ngspice user time, one thread), against 4 minutes.
+The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.09 mW in the choke's series resistance, 2.62 mW in the series branch and 1.77 mW at the drain node (switch, bank and detector), against 5.57 mW into the load. With 8 mismatch samples at typical the drain at turn-on stays within 0.22 of vdd. One amp run at typical took 127 s of CPU time (ngspice user time, one thread), against 4 minutes, and the whole of `.ci/run` took 8.6 minutes on 8 cores (65 CPU minutes) on a clean clone with an empty HOME.
 
 At fast_cold the loop ends at code 0. The detector samples about 20 ps after turn-on there, and the lowest codes sit on the switch's body diode, so the drain at turn-on is still -78 mV and the row is met. The sampling instant spreads over the corners more than the 0 to 10 ps window the plan asked for (`doc/design_review.rst`).
 
