@@ -34,7 +34,7 @@ The buffer, driver, switch, bank and detector are xschem schematics in `xschem/`
 
 ## Results
 
-The switch and bank are drawn and simulated from their capacitance-only extraction. The buffer, driver and detector are schematics with junction areas and estimated wire loads, and the load network is lumped. The detector is drawn too (`layout/dialtune_detector.tcl`), but its extraction misses the held decision at the slow corners, so the amplifier still simulates its schematic. The amp figures come from one `signoff sim signoff/dialtune.toml amp` run at the four corners (their own supply, with the efficiency at 0.8 V and the peak drain voltage at 0.9 V), the driver figures from the driver bench on the same circuit, and the detector figures from the detector benches on the schematic (`doc/detector.md`). The whole sign-off run in CI repeats every one of them.
+The switch and bank are drawn and simulated from their capacitance-only extraction. The buffer, driver and detector are schematics with junction areas and estimated wire loads, and the load network is lumped. The detector is drawn too (`layout/dialtune_detector.tcl`), but with its extracted wiring the held decision gives no value at slow_hot, so the amplifier still simulates its schematic (`doc/detector_layout.md`). The amp figures come from one `signoff sim signoff/dialtune.toml amp` run at the four corners (their own supply, with the efficiency at 0.8 V and the peak drain voltage at 0.9 V), the driver figures from the driver bench on the same circuit, and the detector figures from the detector benches on the schematic (`doc/detector.md`). The whole sign-off run in CI repeats every one of them.
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
