@@ -4,7 +4,7 @@ snap internal
 # SIZES
 set res_w 2.0
 set res_l 16.0
-set trim 4.0
+set top_leg 8.12
 
 # HELPERS
 proc rect {layer x0 y0 x1 y1} {
@@ -77,9 +77,27 @@ proc pin {name layer x0 y0 x1 y1} {
 # TRACKS
 # A track is a metal2 line 0.26 um tall. Its length is set once every strip, gate and
 # metal3 link on it is known, so it is drawn last.
-proc track {key y} {
+proc track {key y {sym 0}} {
     set ::track_y($key) $y
     set ::track_x($key) {}
+    set ::track_sym($key) $sym
+}
+
+# Tracks of one channel, listed from the farthest to the nearest to the devices. They all
+# span the same width on both sides, so a metal3 line crosses every one or none.
+proc channel {y step keys} {
+    foreach key $keys {
+        track $key $y $keys
+        set y [expr {$y + $step}]
+    }
+}
+
+# Cross-coupled gate tracks keep their own length. The layout is mirrored about x = 0,
+# so each is already the mirror image of its partner.
+proc own {args} {
+    foreach key $args {
+        set ::track_sym($key) 0
+    }
 }
 
 proc touch {key x} {
@@ -90,6 +108,17 @@ proc draw_tracks {} {
     foreach key [array names ::track_y] {
         set xs $::track_x($key)
         if {[llength $xs] == 0} continue
+        set group $::track_sym($key)
+        if {$group ne "0"} {
+            if {$group eq "1"} { set group [list $key] }
+            set reach 0
+            foreach member $group {
+                foreach x $::track_x($member) {
+                    set reach [expr {max($reach, abs($x))}]
+                }
+            }
+            set xs [list [expr {-$reach}] $reach]
+        }
         set y $::track_y($key)
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
     }
@@ -156,7 +185,7 @@ proc device {type w l nf side x edge strips gate sd gates} {
 
 set rhigh [magic::gencell_makecell sg13g2::rhigh w $res_w l $res_l bar 0 guard 0 vias 0]
 set cbig [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
-set ctrim [magic::gencell_makecell sg13g2::cap_cmim w $trim l $trim]
+set ctop [magic::gencell_makecell sg13g2::cap_cmim w $top_leg l $top_leg]
 set chold [magic::gencell_makecell sg13g2::cap_cmim w 5.6 l 5.6]
 
 load dialtune_detector
@@ -216,24 +245,23 @@ cut via2 $xtapd $ybot
 vwire m3 $xtapd $ybot $ytapout
 
 # DIVIDER CAPACITORS
-# Drain side on the left, replica mirrored on the right. Top to bottom: top leg, two bottom
-# leg units, trim. Bottom plates of the bottom legs go to vss on the outer side, and every
-# other plate reaches its tap line on metal4 between the column and the resistors.
+# Drain side on the left, replica mirrored on the right. Top to bottom: top leg and two bottom
+# leg units. The top leg is a little larger than the units because the tap wiring itself
+# completes the bottom leg. Bottom plates of the bottom legs go to vss on the outer side, and
+# every other plate reaches its tap line on metal4 between the column and the resistors.
 set xcap [expr {5.0 * $rpitch + 1.8 + 4.6}]
 set ycap1 [expr {$ytop + 2.0}]
 set ycap2 [expr {$ycap1 - 11.5}]
 set ycap3 [expr {$ycap2 - 11.5}]
-set ycap4 [expr {$ycap3 - 4.6 - 1.2 - ($trim / 2.0 + 0.6)}]
 set xline [expr {$xcap - 5.5}]
 set xouter [expr {$xcap + 5.5}]
 
 foreach side {-1 1} {
     set xc [expr {$side * $xcap}]
     set in [expr {-$side}]
-    place $cbig $xc $ycap1
+    place $ctop $xc $ycap1
     place $cbig $xc $ycap2
     place $cbig $xc $ycap3
-    place $ctrim $xc $ycap4
 
     # top leg: bottom plate to the tap line
     set xl [expr {$side * $xline}]
@@ -245,15 +273,15 @@ foreach side {-1 1} {
     rect m4 [expr {$xl - 0.3}] [expr {$ycap1 + 1.25}] [expr {$xl + 0.3}] [expr {$ycap1 + 1.85}]
 
     # bottom legs: top plates to the tap line, bottom plates to vss outside
-    foreach {y half_plate} [list $ycap2 4.6 $ycap3 4.6 $ycap4 [expr {$trim / 2.0 + 0.6}]] {
+    foreach {y half_plate} [list $ycap2 4.6 $ycap3 4.6] {
         set edge_top [expr {$half_plate - 0.8}]
         island $xc $xl $y 0.5
         set xo [expr {$side * $xouter}]
         rect m5 [expr {$xc - $in * ($half_plate - 0.1)}] [expr {$y - 0.5}] [expr {$xo - $in * 0.5}] [expr {$y + 0.5}]
         cut via4 $xo $y 0.4 0.4
     }
-    vwire m4 $xl [expr {$ycap1 - 2.5}] [expr {$ycap4 - 0.95}] 0.6
-    vwire m4 [expr {$side * $xouter}] $ycap2 $ycap4 0.6
+    vwire m4 $xl [expr {$ycap1 - 2.5}] [expr {$ycap3 - 0.95}] 0.6
+    vwire m4 [expr {$side * $xouter}] $ycap2 $ycap3 0.6
 }
 
 
@@ -272,16 +300,15 @@ foreach side {-1 1} k {1 8} {
 # HOLD SWITCHES
 # Four 2 x 2 um units, A B B A for held and holdr, with a dummy at each end. The taps come
 # down from the divider, the held nodes leave to the hold capacitors and the latch inputs.
-set ytrack [expr {$railbot - 0.8}]
-foreach net {tapd tapr held holdr} {
-    track $net $ytrack
-    set ytrack [expr {$ytrack - 0.5}]
-}
-set edge [expr {$ytrack + 0.5 - 0.45 - 2.0}]
+# Each signal track lies between two vss tracks, and every track spans the same width on
+# both sides, so the held and tap lines see the same neighbours.
+channel [expr {$railbot - 0.8}] -0.5 {vss_t tapd vss_h0 tapr}
+channel [expr {$railbot - 2.8}] -0.5 {vss_h1 held vss_h2 holdr vss_h3}
+set edge [expr {$track_y(vss_h3) - 0.45 - 2.0}]
 track strobe_hold [expr {$edge - 0.7}]
 set railhold [expr {$edge - 1.5}]
 ptap -8.0 8.0 $railhold
-set sd [dict create tapd tapd tapr tapr held held holdr holdr vss [list rail $railbot]]
+set sd [dict create tapd tapd tapr tapr held held holdr holdr vss vss_h3]
 set gates [dict create strobe strobe_hold vss [list rail $railhold]]
 foreach i {0 1 2 3 4 5} unit {dummy A B B A dummy} {
     set x [expr {($i - 2.5) * 2.6}]
@@ -291,13 +318,26 @@ foreach i {0 1 2 3 4 5} unit {dummy A B B A dummy} {
         dummy { set strips {vss vss vss}; set gate vss }
     }
     device sg13_hv_nmos 2 0.45 2 bottom $x $edge $strips $gate $sd $gates
+
+    # holdr strips run on past their track as far as the held strips reach
+    if {$unit eq "B"} {
+        vwire m1 $x $track_y(holdr) $track_y(held)
+    }
 }
 link $xtapd {tapd} [list $ybot]
 link $xtapr {tapr} [list [expr {$ybot - 0.65}]]
 foreach side {-1 1} net {tapd tapr} {
     set xl [expr {$side * $xline}]
-    stack $xl $track_y($net) 2 4
+    set y $track_y($net)
+    cut via2 $xl $y
+    rect m3 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$xl + 0.2}] [expr {$y + 0.2}]
+    cut via3 $xl $y
     touch $net $xl
+}
+foreach x {-7.0 7.0} {
+    link $x {vss_t vss_h0 vss_h1 vss_h2 vss_h3} [list $railbot $railhold]
+    stack $x $railbot 1 3
+    stack $x $railhold 1 3
 }
 
 # HOLD CAPACITORS
@@ -306,15 +346,17 @@ foreach side {-1 1} net {tapd tapr} {
 # the latch input. The bottom plates meet between the capacitors and go up to the rail.
 set yhold [expr {$railhold - 1.0 - 3.4}]
 set yisland [expr {$yhold - 4.2}]
+set xheld 5.2
 foreach side {-1 1} {
     set xc [expr {$side * 4.5}]
+    set xi [expr {$side * $xheld}]
     place $chold $xc $yhold
-    rect m6 [expr {$xc - 0.82}] [expr {$yisland - 0.82}] [expr {$xc + 0.82}] $yhold
-    rect m5 [expr {$xc - 0.5}] [expr {$yisland - 1.3}] [expr {$xc + 0.5}] [expr {$yisland + 0.5}]
-    cut via5 $xc $yisland 0.62 0.62
-    cut via4 $xc [expr {$yisland - 0.95}] 0.4 0.4
-    rect m4 [expr {$xc - 0.3}] [expr {$yisland - 1.25}] [expr {$xc + 0.3}] [expr {$yisland - 0.65}]
-    cut via3 $xc [expr {$yisland - 0.95}]
+    rect m6 [expr {$xi - 0.82}] [expr {$yisland - 0.82}] [expr {$xi + 0.82}] $yhold
+    rect m5 [expr {$xi - 0.5}] [expr {$yisland - 1.3}] [expr {$xi + 0.5}] [expr {$yisland + 0.5}]
+    cut via5 $xi $yisland 0.62 0.62
+    cut via4 $xi [expr {$yisland - 0.95}] 0.4 0.4
+    rect m4 [expr {$xi - 0.3}] [expr {$yisland - 1.25}] [expr {$xi + 0.3}] [expr {$yisland - 0.65}]
+    cut via3 $xi [expr {$yisland - 0.95}]
 }
 rect m5 -1.5 [expr {$yhold - 0.5}] 1.5 [expr {$yhold + 0.5}]
 cut via4 0 $yhold 0.4 0.4
@@ -322,14 +364,16 @@ vwire m4 0 $yhold $railhold 0.4
 stack 0 $railhold 1 4
 
 # STRONGARM
-# Rows from the top: tail, input pair, PMOS regeneration, NMOS regeneration, reset and
-# equalizers. The pair and the regeneration pairs are single-finger units, common-centroid
-# with dummies at both ends, and every row is mirror-symmetric about x = 0.
+# Rows from the top: tail, input pair, PMOS regeneration, NMOS regeneration, reset, and the
+# leg equalizer. The input pair is common-centroid with its strips turned so that a leg only
+# faces the other leg or the tail. The cross-coupled pairs and the reset devices are mirror
+# images, with the d side (legd, outr) on the left and the r side (legr, outd) on the right,
+# so their tracks are split at x = 0. Full-width tracks sit between supply tracks.
 set ysa [expr {$yisland - 2.2}]
 ntap -9.0 9.0 $ysa
-track tail_top [expr {$ysa - 0.8}]
+track tail_top [expr {$ysa - 0.8}] 1
 set edge7 [expr {$ysa - 5.25}]
-track strobe_tail [expr {$edge7 - 0.7}]
+track strobe_tail [expr {$edge7 - 0.7}] 1
 set strips {}
 for {set k 0} {$k <= 12} {incr k} {
     lappend strips [expr {$k % 2 ? "tail" : "vlog"}]
@@ -338,16 +382,11 @@ device sg13_hv_pmos 4 0.45 12 bottom 0 $edge7 $strips strobe \
     [dict create tail tail_top vlog [list rail $ysa]] [dict create strobe strobe_tail]
 
 # input pair
-set edgep [expr {$edge7 - 3.0}]
-track held_gate [expr {$edgep + 0.7}]
-track holdr_gate [expr {$edgep + 1.2}]
-track vlog_pair [expr {$edgep + 1.7}]
-track tail_pair [expr {$edgep - 2.45}]
-track legd_pair [expr {$edgep - 2.95}]
-track legr_pair [expr {$edgep - 3.45}]
-track vlog_mid [expr {$edgep - 3.95}]
-set sd [dict create tail tail_pair legd legd_pair legr legr_pair vlog vlog_mid]
-set gates [dict create held held_gate holdr holdr_gate vlog vlog_pair]
+channel [expr {$edge7 - 1.3}] -0.5 {vlog_g0 held_gate vlog_g1 holdr_gate vlog_g2}
+set edgep [expr {$track_y(vlog_g2) - 0.7}]
+channel [expr {$edgep - 4.95}] 0.5 {vlog_c legr_pair vlog_b legd_pair vlog_a tail_pair}
+set sd [dict create tail tail_pair legd legd_pair legr legr_pair vlog vlog_a]
+set gates [dict create held held_gate holdr holdr_gate vlog vlog_g2]
 set pattern {dummy A B B A A B B A A B B A dummy}
 for {set i 0} {$i < 14} {incr i} {
     set x [expr {($i - 6.5) * 1.2}]
@@ -357,91 +396,95 @@ for {set i 0} {$i < 14} {incr i} {
         dummy { set leg vlog; set gate vlog }
     }
     set source [expr {$leg eq "vlog" ? "vlog" : "tail"}]
-    set strips [expr {$x < 0 ? [list $leg $source] : [list $source $leg]}]
+    set strips [expr {$i % 2 ? [list $source $leg] : [list $leg $source]}]
     device sg13_lv_pmos 2 0.18 1 top $x $edgep $strips $gate $sd $gates
+
+    # legd strips and holdr gates run on past their tracks as far as their partners reach,
+    # so both sides of the pair cross the same tracks.
+    set xleg [expr {$x + ($i % 2 ? 0.28 : -0.28)}]
+    switch $leg {
+        legd { vwire m1 $xleg $track_y(legd_pair) $track_y(legr_pair) }
+        legr { vwire m1 $x $track_y(holdr_gate) $track_y(held_gate) }
+    }
 }
 
 # PMOS regeneration
-set edger [expr {$edgep - 5.65}]
-track outd_pgate [expr {$edger + 0.7}]
-track outr_pgate [expr {$edger + 1.2}]
+channel [expr {$track_y(vlog_c) - 0.5}] -0.5 {outd_pgate vlog_g3 outr_pgate vlog_g4}
+own outd_pgate outr_pgate
+set edger [expr {$track_y(vlog_g4) - 0.7}]
 track legd_reg [expr {$edger - 2.45}]
-track legr_reg [expr {$edger - 2.95}]
-track outr_reg [expr {$edger - 3.45}]
-track outd_reg [expr {$edger - 3.95}]
-set railvlog [expr {$edger - 5.0}]
+track legr_reg [expr {$edger - 2.45}]
+track outr_reg [expr {$edger - 2.95}]
+track outd_reg [expr {$edger - 2.95}]
+set railvlog [expr {$edger - 3.75}]
 ntap -9.0 9.0 $railvlog
 set sd [dict create legd legd_reg legr legr_reg outr outr_reg outd outd_reg vlog [list rail $railvlog]]
-set gates [dict create outd outd_pgate outr outr_pgate vlog vlog_mid]
-set pattern {dummy A B B A dummy}
-for {set i 0} {$i < 6} {incr i} {
-    set x [expr {($i - 2.5) * 1.2}]
-    switch [lindex $pattern $i] {
-        A { set strips [list outr legd]; set gate outd }
-        B { set strips [list outd legr]; set gate outr }
-        dummy { set strips [list vlog vlog]; set gate vlog }
-    }
-    if {$x > 0} { set strips [lreverse $strips] }
-    device sg13_lv_pmos 2 0.13 1 top $x $edger $strips $gate $sd $gates
-}
+set gates [dict create outd outd_pgate outr outr_pgate vlog vlog_g4]
+device sg13_lv_pmos 2 0.13 1 top -2.7 $edger {vlog vlog} vlog $sd $gates
+device sg13_lv_pmos 2 0.13 2 top -1.2 $edger {legd outr legd} outd $sd $gates
+device sg13_lv_pmos 2 0.13 2 top 1.2 $edger {legr outd legr} outr $sd $gates
+device sg13_lv_pmos 2 0.13 1 top 2.7 $edger {vlog vlog} vlog $sd $gates
 rect nwell -9.6 [expr {$railvlog - 0.55}] 9.6 [expr {$ysa + 0.55}]
 
 # NMOS regeneration
-set edgen [expr {$edger - 7.5}]
-track outd_ngate [expr {$edgen + 0.7}]
-track outr_ngate [expr {$edgen + 1.2}]
-track vss_ngate [expr {$edgen + 1.7}]
+channel [expr {$railvlog - 0.8}] -0.5 {vss_g0 outd_ngate vss_g1 outr_ngate vss_g2}
+own outd_ngate outr_ngate
+set edgen [expr {$track_y(vss_g2) - 0.7}]
 track outr_nreg [expr {$edgen - 1.95}]
-track outd_nreg [expr {$edgen - 2.45}]
-set railsa [expr {$edgen - 3.25}]
+track outd_nreg [expr {$edgen - 1.95}]
+set railsa [expr {$edgen - 2.75}]
 ptap -9.0 9.0 $railsa
 set sd [dict create outr outr_nreg outd outd_nreg vss [list rail $railsa]]
-set gates [dict create outd outd_ngate outr outr_ngate vss vss_ngate]
-for {set i 0} {$i < 6} {incr i} {
-    set x [expr {($i - 2.5) * 1.2}]
-    switch [lindex $pattern $i] {
-        A { set strips [list outr vss]; set gate outd }
-        B { set strips [list outd vss]; set gate outr }
-        dummy { set strips [list vss vss]; set gate vss }
-    }
-    if {$x > 0} { set strips [lreverse $strips] }
-    device sg13_lv_nmos 1.5 0.13 1 top $x $edgen $strips $gate $sd $gates
-}
+set gates [dict create outd outd_ngate outr outr_ngate vss vss_g2]
+device sg13_lv_nmos 1.5 0.13 1 top -2.7 $edgen {vss vss} vss $sd $gates
+device sg13_lv_nmos 1.5 0.13 2 top -1.2 $edgen {vss outr vss} outd $sd $gates
+device sg13_lv_nmos 1.5 0.13 2 top 1.2 $edgen {vss outd vss} outr $sd $gates
+device sg13_lv_nmos 1.5 0.13 1 top 2.7 $edgen {vss vss} vss $sd $gates
 
-# reset and equalizers
+# reset
 track legd_rst [expr {$railsa - 0.8}]
-track legr_rst [expr {$railsa - 1.3}]
-track outd_rst [expr {$railsa - 1.8}]
-track outr_rst [expr {$railsa - 2.3}]
-set edges [expr {$railsa - 2.3 - 0.45 - 1.5}]
-track latchclk_rst [expr {$edges - 0.7}]
-set railrst [expr {$edges - 1.5}]
-ptap -9.0 9.0 $railrst
+track legr_rst [expr {$railsa - 0.8}]
+track outr_rst [expr {$railsa - 1.3}]
+track outd_rst [expr {$railsa - 1.3}]
+set edges [expr {$railsa - 3.25}]
+track latchclk_rst [expr {$edges - 0.7}] 1
+track vss_gr [expr {$edges - 1.2}] 1
 set sd [dict create legd legd_rst legr legr_rst outd outd_rst outr outr_rst vss [list rail $railsa]]
-set gates [dict create latchclk latchclk_rst vss [list rail $railrst]]
-foreach i {0 1 2 3 4 5 6 7} strips {{vss vss} {legd vss} {outr vss} {outd outr} {legd legr} {vss outd} {vss legr} {vss vss}} {
-    set x [expr {($i - 3.5) * 1.6}]
+set gates [dict create latchclk latchclk_rst vss vss_gr]
+foreach x {-4.8 -3.2 -1.6 0 1.6 3.2 4.8} strips {{vss vss} {vss legd} {vss outr} {outr outd} {outd vss} {legr vss} {vss vss}} {
     set gate [expr {$strips eq {vss vss} ? "vss" : "latchclk"}]
     device sg13_hv_nmos 1.5 0.45 1 bottom $x $edges $strips $gate $sd $gates
 }
 
-# StrongARM links
-link 0 {tail_top tail_pair}
-link -7.2 {vlog_pair vlog_mid} [list $railvlog]
-stack -7.2 $railvlog 1 3
-link 7.2 {vlog_pair vlog_mid} [list $railvlog]
-stack 7.2 $railvlog 1 3
-link -5.0 {legd_pair legd_reg legd_rst}
-link 5.0 {legr_pair legr_reg legr_rst}
-link -6.2 {outr_pgate outr_reg outr_ngate outr_nreg outr_rst}
-link 6.2 {outd_pgate outd_reg outd_ngate outd_nreg outd_rst}
-link -3.6 {vss_ngate} [list $railsa]
-stack -3.6 $railsa 1 3
-link 3.6 {vss_ngate} [list $railsa]
-stack 3.6 $railsa 1 3
-link -4.5 {held held_gate}
-link 4.5 {holdr holdr_gate}
+# leg equalizer
+set edgeq [expr {$edges - 1.9}]
+track legd_eq [expr {$edgeq - 1.95}]
+track legr_eq [expr {$edgeq - 1.95}]
+set railrst [expr {$edgeq - 2.75}]
+ptap -9.0 9.0 $railrst
+set sd [dict create legd legd_eq legr legr_eq vss [list rail $railrst]]
+foreach x {-2.4 0 2.4} strips {{vss vss} {legd legr} {vss vss}} {
+    set gate [expr {$strips eq {vss vss} ? "vss" : "latchclk"}]
+    device sg13_hv_nmos 1.5 0.45 1 top $x $edgeq $strips $gate $sd $gates
+}
 
+# StrongARM links
+# Mirror partners get metal3 lines of the same length, so each crosses the same tracks.
+link 0 {tail_top tail_pair}
+foreach x {-7.2 7.2} {
+    link $x {vlog_g0 vlog_g1 vlog_g2 vlog_a vlog_b vlog_c vlog_g3 vlog_g4} [list $railvlog]
+    stack $x $railvlog 1 3
+}
+foreach x {-3.2 3.2} {
+    link $x {vss_g0 vss_g1 vss_g2 vss_gr} [list $railsa]
+    stack $x $railsa 1 3
+}
+set span [list $track_y(legd_pair) $track_y(legr_pair) $track_y(legd_eq)]
+link -2.2 {legd_pair legd_reg legd_rst legd_eq} $span
+link 2.2 {legr_pair legr_reg legr_rst legr_eq} $span
+set span [list $track_y(held) $track_y(holdr) $track_y(held_gate) $track_y(holdr_gate)]
+link -$xheld {held held_gate} $span
+link $xheld {holdr holdr_gate} $span
 # LATCH CLOCK
 # Two sg13_hv inverters on vdrv, left of the StrongARM, NMOS on its reset rail.
 set x0 -16.5
@@ -508,13 +551,12 @@ foreach key {decision_p q_p setb_p resetb_p qb_p qdummy_p} {
     track $key $ysr
 }
 set edgesp [expr {$ysr - 0.45 - 2.0}]
-track q_g [expr {$edgesp - 0.7}]
-track qb_g [expr {$edgesp - 1.2}]
-track setb_g [expr {$edgesp - 1.7}]
-track resetb_g [expr {$edgesp - 1.7}]
-track outr_g [expr {$edgesp - 2.2}]
-track outd_g [expr {$edgesp - 2.2}]
-set edgesn [expr {$edgesp - 2.9}]
+channel [expr {$edgesp - 0.7}] -0.5 {vlog_q0 q_g vlog_q1 qb_g vlog_q2}
+track setb_g [expr {$edgesp - 3.2}]
+track resetb_g [expr {$edgesp - 3.2}]
+track outr_g [expr {$edgesp - 3.7}]
+track outd_g [expr {$edgesp - 3.7}]
+set edgesn [expr {$edgesp - 4.4}]
 foreach key {decision_n nandq setb_n resetb_n nandqb qdummy_n} {
     track $key [expr {$edgesn - 2.45}]
 }
@@ -545,8 +587,13 @@ link -3.0 {q_p q_g q_n}
 link 3.0 {qb_p qb_g qb_n}
 link -4.5 {decision_p decision_n} [list [expr {$railsrn - 1.0}]]
 link 4.5 {qdummy_p qdummy_n}
-link -6.2 {outr_rst outr_g}
-link 6.2 {outd_rst outd_g}
+foreach x {-5.9 5.9} {
+    link $x {vlog_q0 vlog_q1 vlog_q2} [list $railsr]
+    stack $x $railsr 1 3
+}
+set span [list $track_y(outd_pgate) $track_y(outr_pgate) $track_y(outr_g)]
+link -0.55 {outr_pgate outr_reg outr_ngate outr_nreg outr_rst outr_g} $span
+link 0.55 {outd_pgate outd_reg outd_ngate outd_nreg outd_rst outd_g} $span
 
 # SUPPLIES AND STROBE
 # vss runs on metal4 at x = 0 and on the outer capacitor lines, the strobe on metal4 at
@@ -562,7 +609,7 @@ foreach side {-1 1} {
         stack $xo $y 1 4
     }
     vwire m4 $xo $railtop $railbot 0.6
-    vwire m4 $xo $railbot $ycap4 0.6
+    vwire m4 $xo $railbot $ycap3 0.6
 }
 foreach side {-1 1} {
     set xs [expr {$side * 9.2}]
@@ -575,9 +622,10 @@ foreach key {strobe_tail strobe_lc} {
     stack -9.2 $track_y($key) 2 4
     touch $key -9.2
 }
+stack 9.2 $track_y(strobe_tail) 2 4
 stack 9.2 $track_y(strobe_ck) 2 4
 touch strobe_ck 9.2
-foreach y [list $ysa $railvlog $railsr] {
+foreach y [list $ysa $railvlog $railsr $railclk] {
     stack 8.2 $y 1 4
 }
 hwire m1 $railsr 6.0 8.2 0.6

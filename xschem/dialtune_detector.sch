@@ -110,14 +110,14 @@ C {lab_pin.sym} 400 810 0 1 {name=l16 lab=vss}
 T {replica unit, same size, so the reference sees the same source impedance} 340 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1
 model=cap_cmim
-w=8u
-l=8u
+w=8.12u
+l=8.12u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=drain}
 C {lab_pin.sym} 800 30 0 1 {name=l18 lab=tapd}
-T {top leg, about 0.1 pF on the drain} 740 -75 0 0 0.16 0.16 {}
+T {top leg 8.12 um: the drawn tap wiring completes the bottom leg, and this size nulls the tap error at 0.8 V (detector_divider, extracted)} 740 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 800 260 0 0 {name=C2
 model=cap_cmim
 w=8u
@@ -138,26 +138,16 @@ spiceprefix=X
 C {lab_pin.sym} 800 490 0 1 {name=l21 lab=tapd}
 C {lab_pin.sym} 800 550 0 1 {name=l22 lab=vss}
 T {bottom leg unit} 740 445 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 800 780 0 0 {name=C4
-model=cap_cmim
-w=4u
-l=4u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 800 750 0 1 {name=l23 lab=tapd}
-C {lab_pin.sym} 800 810 0 1 {name=l24 lab=vss}
-T {bottom trim 4 x 4 um: zero tap error at the drain with the swing of a 0.8 V supply (detector_divider)} 740 705 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5
 model=cap_cmim
-w=8u
-l=8u
+w=8.12u
+l=8.12u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1200 -30 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1200 30 0 1 {name=l26 lab=tapr}
-T {replica top leg} 1140 -75 0 0 0.16 0.16 {}
+T {replica top leg, same as C1} 1140 -75 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=C6
 model=cap_cmim
 w=8u
@@ -178,16 +168,6 @@ spiceprefix=X
 C {lab_pin.sym} 1200 490 0 1 {name=l29 lab=tapr}
 C {lab_pin.sym} 1200 550 0 1 {name=l30 lab=vss}
 T {replica bottom unit} 1140 445 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C8
-model=cap_cmim
-w=4u
-l=4u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 750 0 1 {name=l31 lab=tapr}
-C {lab_pin.sym} 1200 810 0 1 {name=l32 lab=vss}
-T {replica bottom trim, same as C4 so both taps take the same strobe kick} 1140 705 0 0 0.16 0.16 {}
 T {TRACK AND HOLD} 1300 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M1
 l=0.45u
@@ -489,56 +469,6 @@ C {lab_pin.sym} 3220 1270 0 1 {name=l393 lab=legd}
 C {lab_pin.sym} 3220 1330 0 1 {name=l394 lab=legr}
 C {lab_pin.sym} 3180 1300 0 0 {name=l395 lab=latchclk}
 C {lab_pin.sym} 3220 1300 0 1 {name=l396 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=C11
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 3600 -30 0 1 {name=l105 lab=legd}
-C {lab_pin.sym} 3600 30 0 1 {name=l106 lab=vss}
-T {wire estimate, dropped once drawn} 3540 -75 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 260 0 0 {name=C12
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 3600 230 0 1 {name=l107 lab=legr}
-C {lab_pin.sym} 3600 290 0 1 {name=l108 lab=vss}
-T {wire estimate, dropped once drawn} 3540 185 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 520 0 0 {name=C13
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 3600 490 0 1 {name=l109 lab=outd}
-C {lab_pin.sym} 3600 550 0 1 {name=l110 lab=vss}
-T {wire estimate, dropped once drawn} 3540 445 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 780 0 0 {name=C14
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 3600 750 0 1 {name=l111 lab=outr}
-C {lab_pin.sym} 3600 810 0 1 {name=l112 lab=vss}
-T {wire estimate, dropped once drawn} 3540 705 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 1040 0 0 {name=C15
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 3600 1010 0 1 {name=l113 lab=tail}
-C {lab_pin.sym} 3600 1070 0 1 {name=l114 lab=vss}
-T {wire estimate, dropped once drawn} 3540 965 0 0 0.16 0.16 {}
 T {NAND SR LATCH AND OUTPUT} 3700 -600 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=M18
 l=0.13u

@@ -30,7 +30,7 @@ Each unit of the binary branches is its own instance in the schematic, as in the
 
 ## Layout
 
-`layout/dialtune_bank.tcl` draws the cell in Magic from the kit's generators. It is 128.9 x 142.5 um (18,368 um2). From the bottom up it holds the code slices, the switch row, the bottom plate buses, the unit array and the drain strap, with the fixed capacitor to the right of the array.
+`layout/dialtune_bank.tcl` draws the cell in Magic from the kit's generators. It is 128.1 x 142.5 um (18,254 um2). From the bottom up it holds the code slices, the switch row, the bottom plate buses, the unit array and the drain strap, with the fixed capacitor to the right of the array.
 
 We place the units in an array of 10 by 6 at a pitch of 9 um, with a core of 8 by 4 inside a ring of 28 dummies. Columns 3 and 4 sit 4.6 um further apart, and the bottom plates of those two columns reach metal4 tracks in the channel between them. The groups are placed as follows (rows 0 to 3 from the bottom):
 

@@ -27,8 +27,8 @@ Both StrongARM outputs reset low. Each drives a small inverter, and the inverter
 | Devices | Size (W / L, or PMOS and NMOS width at one L) | Reason |
 |---|---|---|
 | R1 to R8 (rhigh) | 2 x 16 um units, 8 squares each | three over one gives 1:4 from identical units. The 32 um2 units halve the divider's share of the offset spread against 1 x 8 um (8.9 to 4.1 mV at the drain) |
-| C1, C5 (cap_cmim) | 8 x 8 um, 97 fF | top leg, sets the drain load near 0.1 pF |
-| C2 to C4, C6 to C8 | two 8 x 8 um units and a 4 x 4 um trim | bottom leg. The trim sets the tap error with a swinging drain to zero at typical and 0.8 V (detector_divider), and the replica side is the same so both taps take the same strobe kick |
+| C1, C5 (cap_cmim) | 8.12 x 8.12 um, 100 fF | top leg, sets the drain load near 0.1 pF. It is a little larger than the bottom units because the drawn tap wiring (about 23 fF to vss) completes the bottom leg |
+| C2, C3, C6, C7 | two 8 x 8 um units | bottom leg, the same on the replica side so both taps take the same strobe kick |
 | M1, M2 (hv NMOS) | 8 / 0.45 um | about 280 ohm at a 2 V gate, so the hold lag and its spread over corners stay small (a 4 um switch sampled 85 ps ahead of the strobe at slow_hot) |
 | C9, C10 | 5.6 x 5.6 um, 48 fF | hold capacitors, about twice the latch input |
 | M3, M4 | hv PMOS 6 um, NMOS 3 um, L 0.45 um | first latch clock stage, the 3 um NMOS starts the reset early enough at ss and 105 C |
@@ -58,7 +58,7 @@ Every bench drives `strobe` from an sg13_hv inverter on vdrv (24 / 10 um), itsel
 
 ## Results
 
-All figures are from the schematic netlist, with junction areas and the wire estimates above, at the commit that adds the detector_divider bench (2 x 16 um divider units, 4 um trims). They were taken with `signoff sim` one bench at a time. CPU times are for one ngspice thread.
+All figures are from the schematic netlist, with junction areas and the wire estimates above, at the commit that adds the detector_divider bench (2 x 16 um divider units, 4 um trims). They were taken with `signoff sim` one bench at a time. CPU times are for one ngspice thread. The drawn cell's figures, which the amplifier now uses, are in doc/detector_layout.md and in the README's results.
 
 | Bench | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The offset's split by device group at typical is in doc/failures/detector_offset
 
 The divider's error with a swinging drain is not a plain decompensation. Its small-signal ratio as loaded is close to 1:4 (a 100 mV step reads within 5% at the next sample), but the settled error at typical grew with the square of vdd before the trim (-12.5, -48 and -111 mV at vdd of 0.4, 0.8 and 1.2 V, 1 x 8 um units, 2.9 um trims). With the gate of M8 moved to the reference hold node in a scratch netlist, the error at 0.8 V fell from -48 to +0.8 mV, so the input pair is the nonlinear load. The hold node follows the tap up to about a quarter of the drain peak while the StrongARM is still in its evaluated state (tail and legs near vlog). M8 turns off as its gate rises, and the latch reset about 190 ps after the strobe rise changes its channel charge again while the tap is high. The reference side sees neither, so the tap on the drain side ends each swing low. An NMOS that resets the tail with the latch clock left the error unchanged, and hold switches in series with latch-clock switches made it linear but -132 mV at 0.8 V, because the tap then sees the rise without the hold load.
 
-The 4 um trims null the error at typical and 0.8 V, and it stays within 7 mV over 0.7 to 0.9 V there. It moves with the corner because the latch clock's delay does, and it misses the 18 mV row at slow_hot, slow_cold and fast_cold. A fix must keep the input pair in one state while the hold node tracks, for example by resetting the StrongARM at the strobe's rise, which needs the longer evaluation window described in doc/failures/detector_offset.md.
+On the schematic, 4 um bottom trims nulled the error at typical and 0.8 V. In the drawn cell the taps' wiring takes their place and the 8.12 um top leg nulls it (-2.8 mV at typical and 0.8 V, +2.7 to -10.0 mV over 0.7 to 0.9 V, detector_divider, extracted). It moves with the corner because the latch clock's delay does, and it misses the 18 mV row at slow_hot, slow_cold and fast_cold. A fix must keep the input pair in one state while the hold node tracks, for example by resetting the StrongARM at the strobe's rise, which needs the longer evaluation window described in doc/failures/detector_offset.md.
 
 ## Layout
 
@@ -93,7 +93,7 @@ The sizes above are the ones to draw. The offset row stays open with its three a
 - M8 and M9 common-centroid (ABBA per finger pair) with dummies at both ends, since the pair's length mismatch is the second largest term.
 - M10 with M11 and M12 with M13 each common-centroid and placed symmetric about the latch axis, with matched output and leg wiring (C11 to C14 stand for equal loads).
 - R1 to R4 and R5 to R8 interleaved in one array of eight identical 2 x 16 um units, the drain-side and replica strings alternating, with dummy units at both ends.
-- C1 to C4 and C5 to C8 in one capacitor array, each side made of the same 8 x 8 um units and the same 4 x 4 um trim, the two sides placed mirror-symmetric.
+- C1 to C3 and C5 to C7 in one capacitor array, each side made of the same units, the two sides placed mirror-symmetric.
 - M1 and M2 matched and mirror-symmetric, with C9 and C10 beside them as a matched pair, and the tapd and tapr routing of equal length.
 
 ## Open points
