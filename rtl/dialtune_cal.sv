@@ -7,23 +7,28 @@ module dialtune_cal (
     output logic       done
 );
 
-    localparam logic [1:0] IDLE_TICKS = 2'd3;
-
     logic [3:0] divider;
-    logic       tick;
+    logic       tick_ahead;       // high while the divider is at 14
+    logic [9:0] advance;          // high while the divider is at 15, on the phase bit that the tick leaves
     logic       decision_meta;
     logic       decision_sync;
-    logic [1:0] idle;
-    logic [4:0] trial;            // one-hot bit under test
+    logic [9:0] phase;            // one-hot: 3 idle ticks, 5 trial bits, a last tick, done
+    logic [4:0] trial;            // one-hot bit under test on this tick, else 0
 
     // TICK
+    // The tick is decoded two carrier cycles early and registered as one strobe for each phase bit, so that
+    // no search register has a decode or a shared enable in front of it. With those the search missed setup
+    // at the slow corner.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            divider <= 4'd0;
-        else
-            divider <= divider + 4'd1;
-
-    assign tick = (divider == 4'hf);
+        if (!rst_n) begin
+            divider    <= 4'd0;
+            tick_ahead <= 1'b0;
+            advance    <= 10'd0;
+        end else begin
+            divider    <= divider + 4'd1;
+            tick_ahead <= (divider == 4'hd);
+            advance    <= tick_ahead ? phase & ~10'd1 : 10'd0;
+        end
 
     // DECISION SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n)
@@ -36,20 +41,16 @@ module dialtune_cal (
         end
 
     // SEARCH
+    assign trial = advance[6:2];
+    assign done  = phase[0];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            idle  <= 2'd0;
-            trial <= 5'b10000;
+            phase <= 10'b10_0000_0000;
             code  <= 5'b10000;
-            done  <= 1'b0;
-        end else if (tick && !done) begin
-            if (idle != IDLE_TICKS)
-                idle <= idle + 2'd1;
-            else if (trial != 5'b00000) begin
-                code  <= (decision_sync ? code & ~trial : code) | (trial >> 1);
-                trial <= trial >> 1;
-            end else
-                done <= 1'b1;
+        end else begin
+            phase <= (phase & ~advance) | (advance >> 1);
+            code  <= (decision_sync ? code & ~trial : code) | (trial >> 1);
         end
 
 endmodule
