@@ -12,7 +12,8 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
-.PHONY: all deps netlists logic layout pictures test amp sweep crossings signoff clean
+.PHONY: all deps netlists logic logic-bench logic-reset logic-flow layout pictures test amp sweep crossings \
+  model-records datasheet signoff clean
 
 all: netlists logic layout
 
@@ -32,6 +33,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	rm -f $(@D)/$*.mag
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
 	@test -s $@
 
@@ -46,6 +48,15 @@ logic: build/logic/dialtune_cal.vvp
 build/logic/dialtune_cal.vvp: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s dialtune_cal_cosim -o $@ $(LOGIC_RTL)
+
+logic-bench:
+	signoff sim signoff/dialtune.toml logic_bench --corner typical
+
+logic-reset:
+	signoff sim signoff/dialtune.toml logic_reset --corner typical
+
+logic-flow:
+	signoff sim signoff/dialtune.toml logic_flow --corner typical
 
 # PYTHON
 deps:
@@ -72,6 +83,23 @@ crossings: deps all
 	  signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
 	    --out build/signoff/crossing_$$corner -j 4 || status=1; \
 	done; exit $$status
+
+# MODEL RECORDS AND DATASHEET
+# The records run the model bench on a finer supply and temperature grid, one corner a process.
+# Run them with make -j3 model-records.
+RECORD_CORNERS := typical slow_hot fast_cold
+
+model-records: $(RECORD_CORNERS:%=model-record-%)
+
+model-record-%: deps all
+	MODEL_RECORDS=1 signoff sim signoff/dialtune.toml model --corner $* --out build/signoff/model_$*
+
+# The tables and curves come from a whole sign-off run (make signoff, or .ci/run) and the records.
+SIGNOFF_RUN ?= build/signoff/dialtune
+
+datasheet:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 -m dialtune.datasheet --signoff $(SIGNOFF_RUN) --records build/signoff
 
 signoff: deps all
 	signoff run signoff/dialtune.toml

@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +15,26 @@ CYCLES = 32
 SWITCH_WIDTH = 1000e-6
 SWITCH_LENGTH = 0.45e-6
 CRITICAL_CURRENT_PER_SQUARE = 100e-9
+
+
+def environment(names, error=MeasurementError):
+    """The SIGNOFF_ variables that a command bench needs."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise error(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def run_ngspice(folder, deck, log, error=MeasurementError):
+    """Run a deck in batch mode in its folder, with its output in log."""
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise error("ngspice is not on the path") from None
+    if result.returncode != 0:
+        raise error(f"ngspice exited with {result.returncode}; see {log}")
 
 
 def run_folder():

@@ -1,12 +1,10 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .bench import main
+from .bench import environment, main, run_ngspice
 from .measure import MeasurementError
 
 CELL = "dialtune_buffer"
@@ -194,32 +192,22 @@ def simulate(folder, header, netlist, netlist_text):
     (folder / DECK).write_text(deck(header, netlist, netlist_text))
     data = folder / DATA
     data.unlink(missing_ok=True)
-    with open(folder / LOG, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise LoopError("ngspice is not on the path") from None
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited with {result.returncode}; see {folder / LOG}")
+    run_ngspice(folder, DECK, folder / LOG, LoopError)
     if not data.exists():
         raise LoopError(f"ngspice wrote no {DATA}; see {folder / LOG}")
     return read_data(data)
 
 
 def figures():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LoopError(f"{', '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    given = environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"), LoopError)
+    folder = Path(given["SIGNOFF_DIR"])
+    netlist = Path(given["SIGNOFF_NETLIST"])
     try:
         netlist_text = netlist.read_text()
     except OSError as error:
         raise LoopError(f"{netlist}: {error.strerror}") from None
 
-    table = simulate(folder, os.environ["SIGNOFF_HEADER"], netlist, netlist_text)
+    table = simulate(folder, given["SIGNOFF_HEADER"], netlist, netlist_text)
     frequency = table[:, 0]
     voltage_return = table[:, 1] + 1j * table[:, 2]
     voltage_forward = table[:, 3] + 1j * table[:, 4]

@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - The loop ended above the zero crossing of the code sweep at typical.
      - Moderate
      - The divider error was separated first (``detector_divider`` bench). Changing the strobe lead by 30 ps each way was tried: a later strobe sent the loop to code 0 at typical and slow_hot, because a late sample sees the drain rise again once the switch conducts. The detector's own sampling delay spreads over 41 ps across the corners (detector_timing), so no single lead puts the sample 0 to 10 ps before turn-on at every corner, and the lead was left as it was. The amp bench prints ``sample_lead_ps``, which is ill-defined where the drain is flat near turn-on.
-     - ``turn_on_voltage`` at every corner (0.09 to 0.13 of vdd). At fast_cold the loop rails to code 0, where the drain at turn-on is still -78 mV, because the lowest codes sit on the body diode. Open in ``signoff/pending`` as ``sample_timing``.
+     - ``turn_on_voltage`` at every corner (0.09 to 0.20 of vdd, extracted detector). At fast_cold the loop rails to code 0, where the drain at turn-on is still -78 mV, because the lowest codes sit on the body diode. Open in ``signoff/pending`` as ``sample_timing``.
    * - Offset bench read an unsettled divider (review of the first circuit, case 4)
      - The held difference drifted over ten carrier cycles where the bench read it, and the divider was decompensated as loaded.
      - Serious
-     - The offset bench starts each bisection step from the settled state of the previous one. Divider units are 2 x 16 um with 4 um bottom trims. A split by device group at typical shows the StrongARM's length mismatch dominates (doc/detector.md, doc/failures/detector_offset.md).
-     - ``detector_offset_sigma`` (29.4, 25.6, 16.5 and 40.9 mV, pending after three attempts) and project row ``detector_divider_error`` (pending at slow_hot, slow_cold and fast_cold).
+     - The offset bench starts each bisection step from the settled state of the previous one. Divider units are 2 x 16 um. In the drawn cell the taps' own wiring completes the bottom leg, so the trims are gone and the top leg is 8.12 um. A split by device group at typical shows the StrongARM's length mismatch dominates (doc/detector.md, doc/failures/detector_offset.md).
+     - ``detector_offset_sigma`` on the extracted detector (23.1 mV at typical, 31.3 mV at fast_cold, 42.7 mV at slow_hot and no decision at slow_cold, pending) and project row ``detector_divider_error`` (pending at slow_hot, slow_cold and fast_cold).
    * - Size notes describe other devices (review of the first circuit, case 5)
      - The driver's and buffer's notes gave sizes that were not drawn, and the detector's notes gave old apertures.
      - Moderate
@@ -127,3 +127,28 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Serious
      - Open. Scratch runs point at the series capacitor at bcs (a larger Cs brings a crossing back) and at the buffer's rhigh at bcs, which moves the conduction duty from 49% to 45%.
      - Code sweep at ``slow_bcs`` (doc/code_sweep.md, doc/crossings.md). Open in ``signoff/pending``.
+   * - Drawn detector unbalanced and decompensated (found here)
+     - The first drawing read 1 at both signs at every corner, because held and holdr saw different wiring, and its taps carried 23 fF each to vss, so the divider read +69 mV at the drain at typical.
+     - Serious
+     - Every signal track runs between supply tracks with mirrored links, and the 8.12 um top leg replaces the bottom trims (doc/detector_layout.md). At slow_hot and slow_cold the latch still gives no decision for 20 mV at the drain (doc/failures/detector_slow_decision.md, six attempts).
+     - ``detector_divider`` and ``detector_polarity`` on the extracted cell at every corner, and the amp rows at every corner. The polarity and decision-setup rows are open in ``signoff/pending`` at the slow corners.
+   * - Logic misses setup at the carrier clock (found here)
+     - With a combinational tick decode in front of the search enable, the routed logic had -0.30 ns of setup slack in the kit's slow Liberty with a 5% derate.
+     - Serious
+     - The tick is decoded two carrier cycles early and registered as one strobe for each phase bit of a one-hot phase register, with the same code sequence and ``done`` timing (doc/logic.md, doc/failures/logic_setup_slow.md).
+     - ``logic_flow`` (+0.184 ns setup, +0.116 ns hold), ``logic_bench``, ``logic_reset`` and ``cal_smoke`` on the changed RTL.
+   * - Crossed hold switches are not caught (found here)
+     - The planted fault crossing the detector's hold switches makes the amp bench's sampling-instant measure fail, which is an error and no catch, and the polarity rows that would catch it are open at the slow corners.
+     - Moderate
+     - Open. A second circuit fault (code3 and code4 swapped on the bank) is caught by the bank's step row.
+     - ``signoff/dialtune.toml`` faults, listed as a miss in ``signoff/pending``.
+   * - Model's code differs from the transistor loop's (found here)
+     - The model decides on the drain at the gate's threshold crossing against the offset bench's trip, and finds code 18 at typical and 22 at slow_hot, while the amp bench's loop ends at 14 and 15, while the drawn detector samples 7 to 71 ps after turn-on over the corners (amp bench).
+     - Moderate
+     - Open. The model's records show the trend of the code with supply and temperature, and doc/model.md says so. Output power at the model's code agrees within 0.22 dB.
+     - ``model`` bench at typical and slow_hot (``pout_error_db``, ``amp_turn_on_mv``). A model of the detector's sampling instant is not built yet.
+   * - Switch with half its fingers connected (found here)
+     - The planted fault that leaves the Via2 rows off half of the switch's drain strips gives 6.7 ohm at slow_hot, and the amplifier still calibrates, at 3.3 dBm.
+     - Serious
+     - The project row ``model_worst_pout`` holds the model's worst output power over 0.7 to 0.9 V and -40 to 105 C to at least 4 dBm at typical and slow_hot (doc/model.md).
+     - ``signoff/dialtune.toml`` faults (``switch_half_fingers``) and the ``model`` bench.
