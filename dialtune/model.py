@@ -205,8 +205,13 @@ class Bank:
 
     def series_equivalent(self, code, frequency):
         """Series resistance and capacitance with the code's admittance."""
-        impedance = 1 / self.admittance(code)
-        return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
+        return series_rc(self.admittance(code), frequency)
+
+
+def series_rc(admittance, frequency):
+    """Series resistance and capacitance with the same admittance at `frequency`."""
+    impedance = 1 / admittance
+    return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
 
 
 def fixed_bank(capacitance, frequency=CARRIER_HZ):

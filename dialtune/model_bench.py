@@ -13,7 +13,7 @@ from .bench import CRITICAL_CURRENT_PER_SQUARE, SWITCH_LENGTH, SWITCH_WIDTH, env
 from .loop import subckt
 from .measure import MeasurementError
 from .model import (CARRIER_HZ, Amplifier, Bank, Detector, Gate, ModelError, Network, Switch, calibrate,
-                    fit_capacitance, fit_channel)
+                    fit_capacitance, fit_channel, series_rc)
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -198,8 +198,11 @@ class Runner:
             raise BenchError(f"{log}: {found[0].strip()}")
         return output
 
+    def folder(self, temp):
+        return self.place.folder / temperature_name(temp)
+
     def block(self, template, temp, params=None, extra=()):
-        folder = self.place.folder / temperature_name(temp)
+        folder = self.folder(temp)
         includes = [self.place.header, self.place.netlist, *extra]
         return folder, self.run(folder, template.stem, compose(template, includes, temp, params))
 
@@ -272,7 +275,7 @@ def switch_parameters(runner, temp, swing):
 
 
 def driver_parameters(runner, temp, swing):
-    folder, _ = runner.block(BENCHES / "model_driver.sp", temp, extra=())
+    folder, _ = runner.block(BENCHES / "model_driver.sp", temp)
     vectors = load_vectors(folder / "driver.raw", ("time", "v(gate)"))
     time, gate = vectors["time"], vectors["v(gate)"]
     try:
@@ -285,10 +288,9 @@ def driver_parameters(runner, temp, swing):
 
 
 def series_equivalent(admittance):
-    impedance = 1 / admittance
-    if impedance.imag >= 0:
+    if (1 / admittance).imag >= 0:
         raise BenchError("a capacitor of the load network is not capacitive at the carrier")
-    return impedance.real, -1 / (OMEGA * impedance.imag)
+    return series_rc(admittance, CARRIER_HZ)
 
 
 def shunt_parameters(runner, temp, load):
@@ -340,7 +342,7 @@ def probe_netlist(runner, folder):
 
 
 def detector_parameters(runner, temp):
-    folder = runner.place.folder / temperature_name(temp)
+    folder = runner.folder(temp)
     probe = probe_netlist(runner, folder)
     _, log = runner.block(BENCHES / "model_noise.sp", temp, extra=(probe,))
     noise = printed(log, ("track_noise_v", "track_gain", "latch_noise_v", "latch_gain"), folder / "model_noise.log")
