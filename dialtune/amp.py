@@ -1,24 +1,27 @@
 import math
 import sys
+from functools import cache
 
 import numpy as np
 
 from . import measure
-from .bench import CYCLES, PERIOD, load, main, switch_threshold
+from .bench import CYCLES, PERIOD, load, main_each, switch_threshold, threshold_sweep
 from .measure import MeasurementError
 
 LOAD_OHMS = 50.0
 CODE_BITS = 5
 TICK_CYCLES = 16
 
+# DETECTOR SAMPLE
+TRACKED = ("v(xdut.xdetector.tapd)", "v(xdut.xdetector.tapr)")
+HELD = ("v(xdut.xdetector.held)", "v(xdut.xdetector.holdr)")
+HOLD_DELAY = 100e-12  # after the strobe fall the hold switches are off, and the latch still resets
+
 VECTORS = ("time", "v(rfout)", "v(xdut.drain)", "v(xdut.gate)", "v(xdut.strobe)", "v(rst_n)", "v(done)",
            "v(vdd)", "v(vdrv)", "v(vlog)", "i(vvdd)", "i(vvdrv)", "i(vvlog)",
            "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
            "v(xdut.xload.choke)", "v(xdut.xload.series)", "v(xdut.xload.series_r)",
-           "i(l.xdut.xload.lchoke)", "i(l.xdut.xload.lseries)",
-           "v(xdut.xdetector.tapd)", "v(xdut.xdetector.tapr)", "v(xdut.xdetector.held)",
-           "v(xdut.xdetector.holdr)")
-HOLD_DELAY = 100e-12  # after the strobe fall the hold switches are off, and the latch still resets
+           "i(l.xdut.xload.lchoke)", "i(l.xdut.xload.lseries)") + TRACKED + HELD
 
 
 def code(vectors, level):
@@ -41,77 +44,116 @@ def calibration_cycles(time, reset, done, level):
     return math.ceil((finishes[0] - release) / (TICK_CYCLES * PERIOD))
 
 
-def figures():
+def sample_lead(vectors, threshold):
+    """Time from the detector's effective sample to each gate rise, averaged."""
+    held = vectors[HELD[0]] - vectors[HELD[1]]
+    tracked = vectors[TRACKED[0]] - vectors[TRACKED[1]]
+    return measure.sample_lead(vectors["time"], vectors["v(xdut.gate)"], threshold, vectors["v(xdut.strobe)"],
+                               threshold, held, tracked, HOLD_DELAY, PERIOD, CYCLES)
+
+
+def measurements():
     vectors = load("amp.raw", VECTORS)
-    threshold = switch_threshold()
+    sweep = threshold_sweep()
     time = vectors["time"]
+    gate, drain_node = vectors["v(xdut.gate)"], vectors["v(xdut.drain)"]
+
+    @cache
+    def threshold():
+        return switch_threshold(sweep)
 
     # OUTPUT SPECTRUM
-    amplitudes = measure.harmonics(time, vectors["v(rfout)"], PERIOD, CYCLES, 3)
-    output = measure.load_power(amplitudes[1], LOAD_OHMS)
+    @cache
+    def amplitudes():
+        return measure.harmonics(time, vectors["v(rfout)"], PERIOD, CYCLES, 3)
+
+    def output():
+        return measure.load_power(amplitudes()[1], LOAD_OHMS)
 
     # SUPPLIES
-    drain = measure.supply_power(time, vectors["v(vdd)"], vectors["i(vvdd)"], PERIOD, CYCLES)
-    driver = measure.supply_power(time, vectors["v(vdrv)"], vectors["i(vvdrv)"], PERIOD, CYCLES)
-    logic = measure.supply_power(time, vectors["v(vlog)"], vectors["i(vvlog)"], PERIOD, CYCLES)
-    total = drain + driver + logic
-    if drain <= 0:
-        raise MeasurementError("drain supply delivers no power")
+    @cache
+    def drain():
+        power = measure.supply_power(time, vectors["v(vdd)"], vectors["i(vvdd)"], PERIOD, CYCLES)
+        if power <= 0:
+            raise MeasurementError("drain supply delivers no power")
+        return power
+
+    @cache
+    def driver():
+        return measure.supply_power(time, vectors["v(vdrv)"], vectors["i(vvdrv)"], PERIOD, CYCLES)
+
+    @cache
+    def logic():
+        return measure.supply_power(time, vectors["v(vlog)"], vectors["i(vvlog)"], PERIOD, CYCLES)
+
+    def total():
+        return drain() + driver() + logic()
 
     # DRAIN POWER SPLIT
     # The drain node takes what the choke brings less what the series branch carries away,
     # and all of it is lost in the switch, the bank and the detector.
-    drain_node = vectors["v(xdut.drain)"]
     choke_current = vectors["i(l.xdut.xload.lchoke)"]
     series_current = vectors["i(l.xdut.xload.lseries)"]
-    zero = np.zeros_like(time)
-    choke_loss = measure.branch_power(time, choke_current, vectors["v(xdut.xload.choke)"], drain_node,
-                                      PERIOD, CYCLES)
-    series_loss = measure.branch_power(time, series_current, vectors["v(xdut.xload.series)"],
-                                       vectors["v(xdut.xload.series_r)"], PERIOD, CYCLES)
-    node_loss = measure.branch_power(time, choke_current - series_current, drain_node, zero, PERIOD, CYCLES)
-    load_total = measure.mean(time, vectors["v(rfout)"] ** 2 / LOAD_OHMS, PERIOD, CYCLES)
+
+    def choke_loss():
+        return measure.branch_power(time, choke_current, vectors["v(xdut.xload.choke)"], drain_node,
+                                    PERIOD, CYCLES)
+
+    def series_loss():
+        return measure.branch_power(time, series_current, vectors["v(xdut.xload.series)"],
+                                    vectors["v(xdut.xload.series_r)"], PERIOD, CYCLES)
+
+    def node_loss():
+        return measure.branch_power(time, choke_current - series_current, drain_node, np.zeros_like(time),
+                                    PERIOD, CYCLES)
+
+    def load_total():
+        return measure.mean(time, vectors["v(rfout)"] ** 2 / LOAD_OHMS, PERIOD, CYCLES)
 
     # SWITCH
-    _, turn_on = measure.turn_on_voltage(time, vectors["v(xdut.gate)"], vectors["v(xdut.drain)"],
-                                         threshold, PERIOD, CYCLES)
-    supply = measure.mean(time, vectors["v(vdd)"], PERIOD, CYCLES)
-    lead = measure.lead(time, vectors["v(xdut.gate)"], threshold, vectors["v(xdut.strobe)"], threshold,
-                        PERIOD, CYCLES)
+    @cache
+    def turn_on():
+        return measure.turn_on_voltage(time, gate, drain_node, threshold(), PERIOD, CYCLES)[1]
 
-    held = vectors["v(xdut.xdetector.held)"] - vectors["v(xdut.xdetector.holdr)"]
-    tracked = vectors["v(xdut.xdetector.tapd)"] - vectors["v(xdut.xdetector.tapr)"]
-    sample = measure.sample_lead(time, vectors["v(xdut.gate)"], threshold, vectors["v(xdut.strobe)"],
-                                 threshold, held, tracked, HOLD_DELAY, PERIOD, CYCLES)
+    def turn_on_ratio():
+        supply = measure.mean(time, vectors["v(vdd)"], PERIOD, CYCLES)
+        if supply <= 0:
+            raise MeasurementError(f"drain supply averages {supply:.4g} V")
+        return abs(turn_on()) / supply
+
+    def strobe_lead():
+        return measure.lead(time, gate, threshold(), vectors["v(xdut.strobe)"], threshold(), PERIOD, CYCLES)
 
     # CALIBRATION
-    logic_level = 0.5 * measure.mean(time, vectors["v(vlog)"], PERIOD, CYCLES)
+    @cache
+    def logic_level():
+        return 0.5 * measure.mean(time, vectors["v(vlog)"], PERIOD, CYCLES)
 
     return {
-        "pout_dbm": measure.dbm(output),
-        "h2_dbc": measure.dbc(amplitudes[2], amplitudes[1]),
-        "h3_dbc": measure.dbc(amplitudes[3], amplitudes[1]),
-        "pdc_drain_mw": 1e3 * drain,
-        "pdc_driver_mw": 1e3 * driver,
-        "pdc_logic_mw": 1e3 * logic,
-        "pdc_total_mw": 1e3 * total,
-        "loss_choke_mw": 1e3 * choke_loss,
-        "loss_series_mw": 1e3 * series_loss,
-        "loss_drain_node_mw": 1e3 * node_loss,
-        "load_total_mw": 1e3 * load_total,
-        "eff_pct": 100 * output / drain,
-        "overall_eff_pct": 100 * output / total,
-        "vds_peak_v": measure.peak(measure.window_values(time, vectors["v(xdut.drain)"], PERIOD, CYCLES)),
+        "pout_dbm": lambda: measure.dbm(output()),
+        "h2_dbc": lambda: measure.dbc(amplitudes()[2], amplitudes()[1]),
+        "h3_dbc": lambda: measure.dbc(amplitudes()[3], amplitudes()[1]),
+        "pdc_drain_mw": lambda: 1e3 * drain(),
+        "pdc_driver_mw": lambda: 1e3 * driver(),
+        "pdc_logic_mw": lambda: 1e3 * logic(),
+        "pdc_total_mw": lambda: 1e3 * total(),
+        "loss_choke_mw": lambda: 1e3 * choke_loss(),
+        "loss_series_mw": lambda: 1e3 * series_loss(),
+        "loss_drain_node_mw": lambda: 1e3 * node_loss(),
+        "load_total_mw": lambda: 1e3 * load_total(),
+        "eff_pct": lambda: 100 * output() / drain(),
+        "overall_eff_pct": lambda: 100 * output() / total(),
+        "vds_peak_v": lambda: measure.peak(measure.window_values(time, drain_node, PERIOD, CYCLES)),
         "vth_v": threshold,
         "von_v": turn_on,
-        "von_ratio": abs(turn_on) / supply,
-        "strobe_lead_ps": 1e12 * lead,
-        "sample_lead_ps": 1e12 * sample,
-        "duty_pct": 100 * measure.duty(time, vectors["v(xdut.gate)"], threshold, PERIOD, CYCLES),
-        "code": code(vectors, logic_level),
-        "cal_cycles": calibration_cycles(time, vectors["v(rst_n)"], vectors["v(done)"], logic_level),
+        "von_ratio": turn_on_ratio,
+        "strobe_lead_ps": lambda: 1e12 * strobe_lead(),
+        "sample_lead_ps": lambda: 1e12 * sample_lead(vectors, threshold()),
+        "duty_pct": lambda: 100 * measure.duty(time, gate, threshold(), PERIOD, CYCLES),
+        "code": lambda: code(vectors, logic_level()),
+        "cal_cycles": lambda: calibration_cycles(time, vectors["v(rst_n)"], vectors["v(done)"], logic_level()),
     }
 
 
 if __name__ == "__main__":
-    sys.exit(main(figures, "dialtune.amp"))
+    sys.exit(main_each(measurements, "dialtune.amp"))

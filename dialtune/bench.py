@@ -53,8 +53,8 @@ def load(name, needed):
     return vectors
 
 
-def switch_threshold():
-    """Constant-current threshold of the switch from the vth.raw sweep."""
+def threshold_sweep():
+    """Gate voltage and drain current of the vth.raw sweep."""
     path = run_folder() / "vth.raw"
     vectors = read_raw(path)
     # ngspice names the swept source's value v(v-sweep) when the gate node is not written.
@@ -63,9 +63,15 @@ def switch_threshold():
         raise MeasurementError(f"{path}: no vector v(gth) or v(v-sweep)")
     if "i(vdth)" not in vectors:
         raise MeasurementError(f"{path}: no vector i(vdth)")
-    critical = CRITICAL_CURRENT_PER_SQUARE * SWITCH_WIDTH / SWITCH_LENGTH
     # Drain current flows out of the + terminal of vdth, so ngspice reports it negative.
-    return constant_current_threshold(gate, -vectors["i(vdth)"], critical)
+    return gate, -vectors["i(vdth)"]
+
+
+def switch_threshold(sweep=None):
+    """Constant-current threshold of the switch from the vth.raw sweep, read here unless given."""
+    gate, current = threshold_sweep() if sweep is None else sweep
+    critical = CRITICAL_CURRENT_PER_SQUARE * SWITCH_WIDTH / SWITCH_LENGTH
+    return constant_current_threshold(gate, current, critical)
 
 
 def report(figures):
@@ -83,3 +89,38 @@ def main(measure, program):
         print(f"{program}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+# FIGURE BY FIGURE
+def measure_each(measures):
+    """Run each name -> callable on its own; return the figures and the reason for each one left out."""
+    figures, reasons = {}, {}
+    for name, measurement in measures.items():
+        try:
+            value = measurement()
+        except MeasurementError as error:
+            reasons[name] = str(error)
+            continue
+        if math.isfinite(value):
+            figures[name] = value
+        else:
+            reasons[name] = f"value is {value}"
+    return figures, reasons
+
+
+def main_each(measurements, program):
+    """Like main, but a figure that can't be measured is left out and its reason printed.
+
+    `measurements` reads the record and returns name -> callable; a failure there voids every figure.
+    """
+    try:
+        figures, reasons = measure_each(measurements())
+    except (RawFileError, MeasurementError, OSError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, reason in reasons.items():
+        print(f"{program}: {name} not measured: {reason}", file=sys.stderr)
+    # Partial output still exits 0: a row without its figure fails, and the others keep their figures.
+    return 0 if figures else 1

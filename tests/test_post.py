@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dialtune.bench import main_each, measure_each
+from dialtune.measure import MeasurementError
 from rawfile import write_raw
 from waves import PERIOD, sample, track_and_hold, trapezoid_corners, uneven_grid
 
@@ -74,10 +76,10 @@ def amp_vectors():
     return vectors
 
 
-def write_threshold(folder, sweep_name="v(gth)"):
+def write_threshold(folder, sweep_name="v(gth)", ceiling=50 * CRITICAL):
     gate = np.arange(0.0, 1.2, 0.013)
     current = CRITICAL * np.exp((gate - 0.5) / 0.04)
-    current = np.minimum(current, 50 * CRITICAL)
+    current = np.minimum(current, ceiling)
     write_raw(folder / "vth.raw", {sweep_name: gate, "i(vdth)": -current},
               plotname="DC transfer characteristic")
 
@@ -99,6 +101,11 @@ def amp_folder(tmp_path_factory):
     write_raw(folder / "amp.raw", amp_vectors(), binary=True)
     write_threshold(folder)
     return folder
+
+
+@pytest.fixture(scope="module")
+def amp_figures(amp_folder):
+    return run("dialtune.amp", amp_folder)[1]
 
 
 def test_amp_figures(amp_folder):
@@ -171,8 +178,7 @@ def dropped(name):
 @pytest.mark.parametrize("damage, message", [(dropped("v(code2)"), "v(code2)"),
                                              (dropped("i(vvlog)"), "i(vvlog)"),
                                              (dropped("v(done)"), "v(done)"),
-                                             (no_done, "done never rises"),
-                                             (swapped_drain_current, "current sign")])
+                                             (dropped("v(xdut.xdetector.holdr)"), "v(xdut.xdetector.holdr)")])
 def test_amp_bad_record_fails(tmp_path, damage, message):
     vectors = amp_vectors()
     damage(vectors)
@@ -192,6 +198,82 @@ def test_amp_truncated_record_fails(amp_folder, tmp_path):
     assert result.returncode != 0
     assert "truncated" in result.stderr
     assert figures == {}
+
+
+# FIGURES LEFT OUT
+def crossed_hold(vectors):
+    vectors["v(xdut.xdetector.held)"] = vectors["v(xdut.xdetector.holdr)"] + 1.0  # tracked swing is 0.2 V
+
+
+DRAIN_GROUP = ["pdc_drain_mw", "pdc_total_mw", "eff_pct", "overall_eff_pct"]
+THRESHOLD_GROUP = ["vth_v", "von_v", "von_ratio", "strobe_lead_ps", "sample_lead_ps", "duty_pct"]
+
+
+def check_left_out(result, figures, good, missing, message):
+    assert result.returncode == 0, result.stderr
+    assert figures == {name: value for name, value in good.items() if name not in missing}
+    reasons = result.stderr.splitlines()
+    assert len(reasons) == len(missing), result.stderr
+    for name, line in zip(missing, reasons):
+        assert line.startswith(f"dialtune.amp: {name} not measured: {message}"), line
+
+
+@pytest.mark.parametrize("damage, missing, message", [
+    (crossed_hold, ["sample_lead_ps"], "tracked difference never reaches the value held"),
+    (no_done, ["cal_cycles"], "done never rises after reset release"),
+    (swapped_drain_current, DRAIN_GROUP, "supply absorbs"),
+])
+def test_amp_figure_left_out(amp_figures, tmp_path, damage, missing, message):
+    vectors = amp_vectors()
+    damage(vectors)
+    write_raw(tmp_path / "amp.raw", vectors, binary=True)
+    write_threshold(tmp_path)
+    result, figures = run("dialtune.amp", tmp_path)
+    check_left_out(result, figures, amp_figures, missing, message)
+
+
+def test_amp_threshold_never_reached(amp_folder, amp_figures, tmp_path):
+    (tmp_path / "amp.raw").write_bytes((amp_folder / "amp.raw").read_bytes())
+    write_threshold(tmp_path, ceiling=0.5 * CRITICAL)
+    result, figures = run("dialtune.amp", tmp_path)
+    check_left_out(result, figures, amp_figures, THRESHOLD_GROUP, "drain current never reaches")
+
+
+# FIGURE BY FIGURE
+def no_edge():
+    raise MeasurementError("no edge in the window")
+
+
+@pytest.mark.parametrize("order", [("lost", "kept"), ("kept", "lost")])
+def test_measure_each_keeps_what_measures(order):
+    measures = {"lost": no_edge, "kept": lambda: 2.5}
+    figures, reasons = measure_each({name: measures[name] for name in order})
+    assert figures == {"kept": 2.5}
+    assert reasons == {"lost": "no edge in the window"}
+
+
+def test_measure_each_leaves_out_nan():
+    figures, reasons = measure_each({"ratio": lambda: math.nan, "kept": lambda: 3})
+    assert figures == {"kept": 3}
+    assert reasons == {"ratio": "value is nan"}
+
+
+@pytest.mark.parametrize("measures, status, output, errors", [
+    ({"kept": lambda: 2.5}, 0, "kept = 2.5\n", ""),
+    ({"lost": no_edge, "kept": lambda: 2.5}, 0, "kept = 2.5\n",
+     "bench: lost not measured: no edge in the window\n"),
+    ({"lost": no_edge}, 1, "", "bench: lost not measured: no edge in the window\n"),
+])
+def test_main_each_status(capsys, measures, status, output, errors):
+    assert main_each(lambda: measures, "bench") == status
+    assert capsys.readouterr() == (output, errors)
+
+
+def test_main_each_setup_failure(capsys):
+    def unreadable():
+        raise MeasurementError("amp.raw: no vector v(done)")
+    assert main_each(unreadable, "bench") == 1
+    assert capsys.readouterr() == ("", "bench: amp.raw: no vector v(done)\n")
 
 
 # DRIVER RECORD
