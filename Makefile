@@ -33,7 +33,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	rm -f $(@D)/$*.mag
+	rm -f $@ $(@D)/$*.mag
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null
 	@test -s $@
 

@@ -18,7 +18,7 @@ rload rfout 0 50
 
 * AMPLIFIER AND CALIBRATION
 xdut rfin rfout vdd vdrv vlog 0 clk decision code4 code3 code2 code1 code0 dialtune
-xcal clk rst_n decision code4 code3 code2 code1 code0 done vlog 0 dialtune_cal_logic
+xcal clk rst_n decision code4 code3 code2 code1 code0 done sample vlog 0 dialtune_cal_logic
 
 * SWITCH THRESHOLD
 * A copy of the switch device at 0.1 V drain gives the gate voltage at 100 nA per square. Its

@@ -1,4 +1,4 @@
-.subckt dialtune_cal_logic clk rst_n decision code4 code3 code2 code1 code0 done vlog vss
+.subckt dialtune_cal_logic clk rst_n decision code4 code3 code2 code1 code0 done sample vlog vss
 
 * INPUT LOADS
 xcclk clk vss cap_cmim w=1.5u l=1.5u
@@ -11,11 +11,11 @@ ain [%vd(decision vss) %vd(rst_n vss) %vd(clk vss)] [decision_d rst_d clk_d] cal
 
 * REGISTERS
 * signoff replaces $ROOT with the project root, and make logic builds the file. The delay stands for the clock-to-output time of the flops.
-acal [decision_d rst_d clk_d] [done_d code4_d code3_d code2_d code1_d code0_d] cal_rtl
+acal [decision_d rst_d clk_d] [sample_d done_d code4_d code3_d code2_d code1_d code0_d] cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/dialtune_cal.vvp"] delay=100p
 
 * OUTPUT BRIDGES
-aout [code4_d code3_d code2_d code1_d code0_d done_d] [code4_n code3_n code2_n code1_n code0_n done_n] cal_out
+aout [code4_d code3_d code2_d code1_d code0_d done_d sample_d] [code4_n code3_n code2_n code1_n code0_n done_n sample_n] cal_out
 .model cal_out dac_bridge out_low=0 out_high={vlog} out_undef={vlog/2} input_load=2f t_rise=30p t_fall=30p
 
 * OUTPUT BUFFERS
@@ -25,6 +25,7 @@ xb2 code2_n code2 vlog vss dialtune_cal_buffer
 xb1 code1_n code1 vlog vss dialtune_cal_buffer
 xb0 code0_n code0 vlog vss dialtune_cal_buffer
 xbd done_n done vlog vss dialtune_cal_buffer
+xbs sample_n sample vlog vss dialtune_cal_buffer
 .ends dialtune_cal_logic
 
 * OUTPUT BUFFER

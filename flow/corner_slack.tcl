@@ -8,3 +8,21 @@ foreach corner $::env(CORNERS) {
   }
 }
 close $report
+
+# OUTPUT ARRIVAL
+# Latest and earliest arrival at every output at each corner, from the clock edge at clk through the clock tree
+# and the launching flop. A port with no timed path stops the step.
+set report [open $::env(REPORTS_DIR)/6_output_arrival.rpt w]
+foreach corner $::env(CORNERS) {
+  set scene [sta::find_scene $corner]
+  foreach port [all_outputs] {
+    foreach min_max {max min} {
+      set path [lindex [find_timing_paths -to $port -path_delay $min_max -scenes $scene] 0]
+      if {$path == ""} {
+        error "no $min_max path to [get_full_name $port] at the $corner corner"
+      }
+      puts $report "corner $corner $min_max arrival [get_full_name $port] [sta::format_time [$path data_arrival_time] 4]"
+    }
+  }
+}
+close $report

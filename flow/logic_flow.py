@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "logic_flow"
 TOOLS = ["make", "yosys", "openroad", "klayout"]
 CORNERS = ["slow", "fast"]
+CODE_PORTS = [f"code[{bit}]" for bit in range(5)]
 
 
 def stop(message):
@@ -44,6 +45,22 @@ def corner_slack(report):
             if (corner, check) not in slack:
                 stop(f"no {check} slack for the {corner} corner in {report.name}")
     return slack
+
+
+def output_arrival(report):
+    if not report.is_file():
+        stop(f"no {report.name} from the flow")
+    arrival = {}
+    for line in report.read_text().splitlines():
+        found = re.fullmatch(r"corner (\w+) (max|min) arrival (\S+) (\S+)", line.strip())
+        if found:
+            arrival[found.group(1), found.group(2), found.group(3)] = float(found.group(4))
+    for corner in CORNERS:
+        for port in ["sample", *CODE_PORTS]:
+            for min_max in ("max", "min"):
+                if (corner, min_max, port) not in arrival:
+                    stop(f"no {min_max} arrival at {port} for the {corner} corner in {report.name}")
+    return arrival
 
 
 def main():
@@ -92,12 +109,25 @@ def main():
         if abs(per_corner - worst) > 0.001:
             stop(f"worst {check} slack {worst} differs from the corners' {per_corner}")
 
+    # CLOCK TO OUTPUT
+    # The latest arrival at the slow corner and the earliest at the fast corner bound the window in which the
+    # detector sees sample and the bank sees the code.
+    arrival = output_arrival(reports / "6_output_arrival.rpt")
+    sample_slow = arrival["slow", "max", "sample"]
+    sample_fast = arrival["fast", "min", "sample"]
+    code_slow = max(arrival["slow", "max", port] for port in CODE_PORTS)
+    code_fast = min(arrival["fast", "min", port] for port in CODE_PORTS)
+
     print(f"route_violations = {drc_errors + antenna_nets:g}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slack[corner, 'setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {slack[corner, 'hold']:.4f}")
+    print(f"sample_c2q_slow_ns = {sample_slow:.4f}")
+    print(f"sample_c2q_fast_ns = {sample_fast:.4f}")
+    print(f"code_c2q_slow_ns = {code_slow:.4f}")
+    print(f"code_c2q_fast_ns = {code_fast:.4f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 

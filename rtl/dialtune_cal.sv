@@ -4,7 +4,8 @@ module dialtune_cal (
     input  logic       rst_n,
     input  logic       decision,  // 1: too much shunt C
     output logic [4:0] code,
-    output logic       done
+    output logic       done,
+    output logic       sample     // detector sampling window, one carrier cycle per tick
 );
 
     logic [3:0] divider;
@@ -39,6 +40,18 @@ module dialtune_cal (
             decision_meta <= decision;
             decision_sync <= decision_meta;
         end
+
+    // SAMPLE WINDOW
+    // The detector takes sample on its next strobe fall, clears its second hold for one carrier cycle and moves
+    // the first hold across in the cycle after, then evaluates for the rest of the tick. Raising sample at a
+    // divider count of 6 puts the deciding sample about 8 carrier cycles after the code moved, and the decision
+    // settles several cycles before decision_meta takes it at a count of 14. The detector times sample against
+    // its strobe, so it leaves the flop with no gate after it.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            sample <= 1'b0;
+        else
+            sample <= (divider == 4'd5) && !phase[0];
 
     // SEARCH
     assign trial = advance[6:2];

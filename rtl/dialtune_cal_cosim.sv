@@ -3,7 +3,7 @@
 
 module dialtune_cal_cosim (
     input  logic [2:0] in,    // {decision, rst_n, clk}
-    output logic [5:0] out    // {done, code}
+    output logic [6:0] out    // {sample, done, code}
 );
 
     dialtune_cal cal (
@@ -11,7 +11,8 @@ module dialtune_cal_cosim (
         .rst_n    (in[1]),
         .decision (in[2]),
         .code     (out[4:0]),
-        .done     (out[5])
+        .done     (out[5]),
+        .sample   (out[6])
     );
 
 endmodule

@@ -12,13 +12,15 @@ module dialtune_cal_reset_tb;
     logic       decision = 1'b0;
     logic [4:0] code;
     logic       done;
+    logic       sample;
 
     dialtune_cal dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .decision (decision),
         .code     (code),
-        .done     (done)
+        .done     (done),
+        .sample   (sample)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -41,15 +43,15 @@ module dialtune_cal_reset_tb;
 
     // UNKNOWN OUTPUTS
     // Every output bit that is X or Z at a clock edge counts once.
-    wire [5:0] outputs = {done, code};
+    wire [6:0] outputs = {sample, done, code};
 
     always @(clk)
         if (released)
-            for (int i = 0; i <= 5; i++)
+            for (int i = 0; i <= 6; i++)
                 if ($isunknown(outputs[i])) begin
                     unknown_outputs++;
-                    $display("unknown %s at %0t ps: code %b done %b", i == 5 ? "done" : "code", $time,
-                             code, done);
+                    $display("unknown %s at %0t ps: code %b done %b sample %b",
+                             i < 5 ? "code" : i == 5 ? "done" : "sample", $time, code, done, sample);
                 end
 
     // RELEASES

@@ -6,6 +6,8 @@ module dialtune_cal_tb;
     localparam real PERIOD       = 1092.9;  // carrier, ps
     localparam int  TICK         = 16;      // carrier cycles per logic cycle
     localparam int  IDLE_TICKS   = 3;
+    localparam int  SAMPLE_TICKS = IDLE_TICKS + 6;  // ticks with a sample pulse, up to done
+    localparam int  SAMPLE_EDGE  = 6;       // carrier edge in each tick that raises sample
     localparam int  DONE_TICKS   = 16;      // allowed from reset release to done
     localparam int  HELD_TICKS   = 8;       // watched after done
     localparam int  SETTLE       = 5;       // carrier cycles from a code change to a settled decision
@@ -16,19 +18,22 @@ module dialtune_cal_tb;
     real window_offsets [0:8] = '{-600.0, -300.0, -20.0, -1.0, 0.0, 1.0, 20.0, 300.0, 600.0};
     int  interrupt_edges [0:5] = '{1, 40, 75, 100, 130, 200};
     real interrupt_holds [0:5] = '{200.0, 5000.0, 300.0, 1500.0, 800.0, 2500.0};
+    int  pulse_edges [0:3] = '{6, 70, 134, 150};
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       decision;
     logic [4:0] code;
     logic       done;
+    logic       sample;
 
     dialtune_cal dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .decision (decision),
         .code     (code),
-        .done     (done)
+        .done     (done),
+        .sample   (sample)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -107,10 +112,14 @@ module dialtune_cal_tb;
     int  observed [0:CYCLES - 1];
     bit  moved = 1'b0;
     logic [4:0] held_code;
+    realtime clk_rose = 0.0;
+    int  pulses = 0;
 
-    always @(posedge clk)
+    always @(posedge clk) begin
+        clk_rose = $realtime;
         if (rst_n && edges >= 0)
             edges <= edges + 1;
+    end
 
     always @(negedge clk)
         if (rst_n && edges > 0) begin
@@ -121,6 +130,27 @@ module dialtune_cal_tb;
                 moved = 1'b1;
             if (edges % TICK == TICK / 2 && edges / TICK < CYCLES)
                 observed[edges / TICK] = code;
+        end
+
+    // SAMPLE PULSES
+    // sample must be high in exactly the carrier cycle after edge SAMPLE_EDGE of each tick up to done, low in
+    // every other cycle and in reset, and it may only move on a rising clock edge or at reset.
+    always @(negedge clk)
+        if (rst_n === 1'b0 && sample !== 1'b0)
+            fail($sformatf("sample %b in reset", sample));
+        else if (rst_n === 1'b1 && edges >= 0) begin
+            if (sample !== (edges % TICK == SAMPLE_EDGE && edges / TICK < SAMPLE_TICKS))
+                fail($sformatf("sample %b after carrier edge %0d", sample, edges));
+            if (sample === 1'b1 && done !== 1'b0)
+                fail("sample with done");
+        end
+
+    always @(sample)
+        if (rst_n === 1'b1) begin
+            if ($realtime != clk_rose)
+                fail($sformatf("sample moved to %b away from a rising clock edge", sample));
+            if (sample === 1'b1)
+                pulses++;
         end
 
     // After done the decision toggles every third carrier cycle, and the code must stay where it is.
@@ -135,8 +165,8 @@ module dialtune_cal_tb;
         rst_n = 1'b0;
         forcing = 1'b0;
         #1;
-        if (code !== 5'b10000 || done !== 1'b0)
-            fail($sformatf("reset gives code %b done %b", code, done));
+        if (code !== 5'b10000 || done !== 1'b0 || sample !== 1'b0)
+            fail($sformatf("reset gives code %b done %b sample %b", code, done, sample));
         edges = -1;
         done_edge = -1;
     endtask
@@ -155,6 +185,7 @@ module dialtune_cal_tb;
     task automatic release_reset();
         rst_n = 1'b1;
         edges = 0;
+        pulses = 0;
     endtask
 
     // window_step >= 0 inverts the decision of that search step at window_offset ps from the carrier edge on
@@ -206,6 +237,9 @@ module dialtune_cal_tb;
             fail($sformatf("code %0d at done", held_code));
         if (moved)
             fail("code or done moved after done");
+
+        if (pulses != SAMPLE_TICKS)
+            fail($sformatf("%0d sample pulses from release to the end of the case", pulses));
     endtask
 
     task automatic run_case(input string name, input int window_step = -1, input real window_offset = 0.0);
@@ -274,6 +308,12 @@ module dialtune_cal_tb;
         foreach (interrupt_edges[i]) begin
             threshold = 31 - 3 * i;
             run_interrupted(interrupt_edges[i], interrupt_holds[i], 4 * i + 2);
+        end
+
+        // Reset while sample is high, and on the edge where done suppresses it
+        foreach (pulse_edges[i]) begin
+            threshold = 5 * i + 9;
+            run_interrupted(pulse_edges[i], interrupt_holds[i], 3 * i + 17);
         end
 
         $display("cases = %0d", cases);
