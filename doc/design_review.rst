@@ -152,3 +152,38 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Serious
      - The project row ``model_worst_pout`` holds the model's worst output power over 0.7 to 0.9 V and -40 to 105 C to at least 4 dBm at typical and slow_hot (doc/model.md).
      - ``signoff/dialtune.toml`` faults (``switch_half_fingers``) and the ``model`` bench.
+   * - Loop does not find the zero-voltage code at fast_cold (review of the drawn core)
+     - fast_cold amp run: all five decisions 1, code 16 to 0, while the sweep crosses between 12 and 13. The hold opens after the switch begins to conduct (effective sample 18, 30, 7 and 71 ps after turn-on at the four corners).
+     - Serious
+     - Open. The redesigned detector opens the hold on a replica of the switch's turn-on (doc/detector.md, Redesign), but its lead still spreads over 24 to 41 ps in four attempts (doc/failures/sample_lead_spread.md).
+     - Planned: a ``detector_timing`` lead row (0 to 20 ps) and a 60 mV turn-on row at every corner. Not made yet in the main line.
+   * - Loop lands two to three codes low at typical and slow_cold (review of the drawn core)
+     - Typical ends at code 14 (-90 mV) against a crossing at 16 to 17, slow_cold at 15 (-141 mV) against 18, and the slow_cold latch does not resolve -18 mV inside its window.
+     - Serious
+     - Open, with the finding above. The redesign gives the latch several carrier cycles and places its trip above zero with a reference from vlog.
+     - Planned: the 60 mV row and a loop mismatch run at the corner with the least margin. Not made yet.
+   * - Latch decides every carrier cycle though the logic uses one decision in sixteen (review of the drawn core)
+     - Every earlier attempt traded offset for speed inside the 546 ps window, and the divider error comes from the input pair changing state on the tracking hold node.
+     - Serious
+     - Partly done. The logic now gives the detector a ``sample`` window once per tick, retimed by the detector on its own clock (doc/logic.md). The redesigned cell with a second hold and a slow lv StrongARM is drawn but fails the slow corners once extracted (doc/failures/detector_redesign_extracted.md).
+     - ``logic_bench`` (135 cases with the ``sample`` checks), ``logic_reset``, ``logic_flow`` and ``cal_smoke``. The detector rows stay pending.
+   * - One failed measure takes every figure of the amp bench with it (review of the drawn core)
+     - With the crossed hold switches the amp post stopped on the sampling-instant measure, so ``turn_on_voltage`` had no value and the fault was not caught.
+     - Moderate
+     - The amp post measures each figure on its own and prints the reason for any it leaves out (``dialtune.bench.measure_each``).
+     - ``tests/test_post.py`` and the ``detector_hold_crossed`` fault in ``signoff/dialtune.toml``.
+   * - A 0 to 20 ps lead uses up the 60 mV row before offset is counted (review of the re-plan)
+     - The drain still falls at about 4 mV/ps at turn-on, so a sample t ps early reads 4t mV high, and the search ends up to one step low in the same direction: -115 mV at typical with a 20 ps lead and a trip at zero.
+     - Serious
+     - Open. The redesign places the trip above zero with a divider reference from vlog, but its lead spread is still 24 ps or more, five times the 5 ps that the budget needs.
+     - Not made yet (the 60 mV row).
+   * - A passive second hold remembers the previous trial (review of the re-plan)
+     - Without a clear, a share of the last trial stays on the second hold, and at fast_cold a +92 mV trial followed by -78 mV reads positive, so the search ends at code 7.
+     - Serious
+     - In the redesign held2, holdr2 and the node between the two transfer switches are cleared to vss for most of a carrier cycle before every transfer. A scratch run with the drain stepped by 200 mV across the trip and 20 mV back showed no memory at the four corners (schematic prototype).
+     - Planned: ``detector_polarity`` with those steps. Not made yet in the main line.
+   * - A logic output cannot place the hold inside the 546 ps hold phase (review of the re-plan)
+     - ``clk`` rises 180 to 530 ps after the strobe falls and the kit's flops add 0.13 to 0.43 ns, so a logic output lands anywhere in a 650 ps span.
+     - Serious
+     - The logic's ``sample`` only enables the detector's window, and the redesigned detector takes it on its own clkin edge. The routed logic gives 0.797 ns (slow) and 0.296 ns (fast) from ``clk`` to ``sample`` (``logic_flow``). Drawn, the redesign's vlog clock was slow enough that the window ran past the strobe's rise at the slow corners.
+     - ``logic_flow`` prints ``sample_c2q_slow_ns`` and ``sample_c2q_fast_ns``. The timing bench of the redesign is not in the main line yet.

@@ -96,6 +96,16 @@ The sizes above are the ones to draw. The offset row stays open with its three a
 - C1 to C3 and C5 to C7 in one capacitor array, each side made of the same units, the two sides placed mirror-symmetric.
 - M1 and M2 matched and mirror-symmetric, with C9 and C10 beside them as a matched pair, and the tapd and tapr routing of equal length.
 
+## Redesign
+
+The present detector samples 7 to 71 ps after turn-on and decides every carrier cycle, so the loop does not find the zero-voltage code (doc/design_review.rst). A redesigned cell was built and drawn, and it is not in the main line yet. It works as follows:
+- The driver makes the strobe from a replica of stages 3 and 4 whose gate turns on a 20 to 30 um copy of the switch device, so the hold opens on the switch's own threshold. A pull-up released by a small inverter on the replica's stage-3 output avoids any fight at the fall.
+- The first hold is unchanged. A second hold (held2, holdr2) is cleared to vss for one carrier cycle and then takes the first hold's charge in a window of three gate delays after the strobe falls.
+- The logic's new `sample` output (doc/logic.md) only enables that window. The detector takes it on clkin, the strobe's fall brought into vlog by a level shifter of two sg13_hv NMOS and a cross-coupled lv PMOS pair.
+- An lv StrongARM with a 6/0.5 um input pair evaluates held2 against holdr2 for the rest of the tick, and the replica divider's top sits on a small reference from vlog, so the trip is placed above zero.
+
+The runs of that cell and why it is not used yet are recorded in doc/failures/strobe_threshold_device.md, detector_gated_hold.md, detector_vlog_clock.md, detector_transfer_order.md, sample_lead_spread.md and detector_redesign_extracted.md.
+
 ## Open points
 
 - The offset sigma misses 25 mV at typical (29.4 mV), slow_hot (25.6 mV) and fast_cold (40.9 mV). Three attempts are recorded in doc/failures/detector_offset.md.
