@@ -32,14 +32,20 @@ def metric(table, key):
     return float(table[key])
 
 
-def corner_slack(report):
+def report_values(report, pattern):
+    """Values of the report lines that match pattern, keyed by the line's other groups."""
     if not report.is_file():
         stop(f"no {report.name} from the flow")
-    slack = {}
+    values = {}
     for line in report.read_text().splitlines():
-        found = re.fullmatch(r"corner (\w+) (setup|hold) worst slack (\S+)", line.strip())
+        found = re.fullmatch(pattern, line.strip())
         if found:
-            slack[found.group(1), found.group(2)] = float(found.group(3))
+            values[found.groups()[:-1]] = float(found.groups()[-1])
+    return values
+
+
+def corner_slack(report):
+    slack = report_values(report, r"corner (\w+) (setup|hold) worst slack (\S+)")
     for corner in CORNERS:
         for check in ("setup", "hold"):
             if (corner, check) not in slack:
@@ -48,13 +54,7 @@ def corner_slack(report):
 
 
 def output_arrival(report):
-    if not report.is_file():
-        stop(f"no {report.name} from the flow")
-    arrival = {}
-    for line in report.read_text().splitlines():
-        found = re.fullmatch(r"corner (\w+) (max|min) arrival (\S+) (\S+)", line.strip())
-        if found:
-            arrival[found.group(1), found.group(2), found.group(3)] = float(found.group(4))
+    arrival = report_values(report, r"corner (\w+) (max|min) arrival (\S+) (\S+)")
     for corner in CORNERS:
         for port in ["sample", *CODE_PORTS]:
             for min_max in ("max", "min"):
