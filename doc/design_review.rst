@@ -140,8 +140,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - Crossed hold switches are not caught (found here)
      - The planted fault crossing the detector's hold switches makes the amp bench's sampling-instant measure fail, which is an error and no catch, and the polarity rows that would catch it are open at the slow corners.
      - Moderate
-     - Open. A second circuit fault (code3 and code4 swapped on the bank) is caught by the bank's step row.
-     - ``signoff/dialtune.toml`` faults, listed as a miss in ``signoff/pending``.
+     - Fixed with the amp post that measures each figure on its own (finding below). With the crossed switches the loop runs to the wrong end and ``turn_on_voltage`` reads 0.47 to 0.54 of vdd at the four corners, so the fault is caught.
+     - ``signoff/dialtune.toml`` faults (``detector_hold_crossed`` on ``turn_on_voltage``), clean-clone ``.ci/run`` of this change.
    * - Model's code differs from the transistor loop's (found here)
      - The model decides on the drain at the gate's threshold crossing against the offset bench's trip, and finds code 18 at typical and 22 at slow_hot, while the amp bench's loop ends at 14 and 15, while the drawn detector samples 7 to 71 ps after turn-on over the corners (amp bench).
      - Moderate
@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - One failed measure takes every figure of the amp bench with it (review of the drawn core)
      - With the crossed hold switches the amp post stopped on the sampling-instant measure, so ``turn_on_voltage`` had no value and the fault was not caught.
      - Moderate
-     - The amp post measures each figure on its own and prints the reason for any it leaves out (``dialtune.bench.measure_each``).
-     - ``tests/test_post.py`` and the ``detector_hold_crossed`` fault in ``signoff/dialtune.toml``.
+     - The amp post measures each figure on its own and prints the reason for any it leaves out (``dialtune.bench.measure_each``). The crossed-hold fault now fails ``turn_on_voltage`` (0.47 to 0.54 of vdd at the four corners).
+     - ``tests/test_post.py`` and the ``detector_hold_crossed`` fault in ``signoff/dialtune.toml``, caught in the clean-clone ``.ci/run`` of this change.
    * - A 0 to 20 ps lead uses up the 60 mV row before offset is counted (review of the re-plan)
      - The drain still falls at about 4 mV/ps at turn-on, so a sample t ps early reads 4t mV high, and the search ends up to one step low in the same direction: -115 mV at typical with a 20 ps lead and a trip at zero.
      - Serious
