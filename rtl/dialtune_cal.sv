@@ -5,7 +5,7 @@ module dialtune_cal (
     input  logic       decision,  // 1: too much shunt C
     output logic [4:0] code,
     output logic       done,
-    output logic       sample     // detector sampling window, one carrier cycle per tick
+    output logic       sample     // detector sampling window, four carrier cycles per tick
 );
 
     logic [3:0] divider;
@@ -42,16 +42,15 @@ module dialtune_cal (
         end
 
     // SAMPLE WINDOW
-    // The detector takes sample on its next strobe fall, clears its second hold for one carrier cycle and moves
-    // the first hold across in the cycle after, then evaluates for the rest of the tick. Raising sample at a
-    // divider count of 6 puts the deciding sample about 8 carrier cycles after the code moved, and the decision
-    // settles several cycles before decision_meta takes it at a count of 14. The detector times sample against
-    // its strobe, so it leaves the flop with no gate after it.
+    // sample is high for four carrier cycles in every tick before done, from a divider count of 6. The detector
+    // clears its second hold in the first of them, moves the first hold across in the four cycles after, one
+    // cycle behind, and then evaluates, so the decision settles about three cycles before decision_meta takes it
+    // at a count of 14. The detector retimes sample on clk itself, so it leaves the flop with no gate after it.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             sample <= 1'b0;
         else
-            sample <= (divider == 4'd5) && !phase[0];
+            sample <= (divider >= 4'd5) && (divider <= 4'd8) && !phase[0];
 
     // SEARCH
     assign trial = advance[6:2];

@@ -8,6 +8,7 @@ module dialtune_cal_tb;
     localparam int  IDLE_TICKS   = 3;
     localparam int  SAMPLE_TICKS = IDLE_TICKS + 6;  // ticks with a sample pulse, up to done
     localparam int  SAMPLE_EDGE  = 6;       // carrier edge in each tick that raises sample
+    localparam int  SAMPLE_CYCLES = 4;      // carrier cycles that sample stays high
     localparam int  DONE_TICKS   = 16;      // allowed from reset release to done
     localparam int  HELD_TICKS   = 8;       // watched after done
     localparam int  SETTLE       = 5;       // carrier cycles from a code change to a settled decision
@@ -133,13 +134,14 @@ module dialtune_cal_tb;
         end
 
     // SAMPLE PULSES
-    // sample must be high in exactly the carrier cycle after edge SAMPLE_EDGE of each tick up to done, low in
-    // every other cycle and in reset, and it may only move on a rising clock edge or at reset.
+    // sample must be high in exactly the SAMPLE_CYCLES carrier cycles after edge SAMPLE_EDGE of each tick up to
+    // done, low in every other cycle and in reset, and it may only move on a rising clock edge or at reset.
     always @(negedge clk)
         if (rst_n === 1'b0 && sample !== 1'b0)
             fail($sformatf("sample %b in reset", sample));
         else if (rst_n === 1'b1 && edges >= 0) begin
-            if (sample !== (edges % TICK == SAMPLE_EDGE && edges / TICK < SAMPLE_TICKS))
+            if (sample !== (edges % TICK >= SAMPLE_EDGE && edges % TICK < SAMPLE_EDGE + SAMPLE_CYCLES
+                            && edges / TICK < SAMPLE_TICKS))
                 fail($sformatf("sample %b after carrier edge %0d", sample, edges));
             if (sample === 1'b1 && done !== 1'b0)
                 fail("sample with done");

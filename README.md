@@ -63,7 +63,7 @@ At fast_cold the loop ends at code 0. The detector samples about 70 ps after tur
 
 The model (doc/model.md) fits its switch, bank, driver and detector parameters from block simulations of the extracted cells at the corner in hand and solves the class E state equations over the period. Its figures in the table come from the model bench at typical and slow_hot, and at fast_cold from `make -j3 model-records`, which runs the same bench on a finer grid. Its calibrated code lies four to seven codes above the transistor loop's, which the model's notes discuss. The datasheet is `doc/datasheet.md`.
 
-The calibration logic passes its self-checking bench (0 failures over 135 cases) and its reset test (no unknown output over 64 seeded releases), and routes with no violation and a worst setup and hold slack of +0.195 and +0.115 ns over the kit's slow and fast corners with a 5% derate (logic_bench, logic_reset and logic_flow, doc/logic.md). Besides the code it gives a `sample` output, high for one carrier cycle in every tick, that the redesigned detector uses to open its sampling window once per tick. The detector in the amplifier today does not use it yet (doc/detector.md, Redesign).
+The calibration logic passes its self-checking bench (0 failures over 135 cases) and its reset test (no unknown output over 64 seeded releases), and routes with no violation and a worst setup and hold slack of +0.064 and +0.115 ns over the kit's slow and fast corners with a 5% derate (logic_bench, logic_reset and `make logic-flow`, doc/logic.md). Besides the code it gives a `sample` output, high for four carrier cycles in every tick (9 pulses to `done`, row logic_sample_pulses), that the redesigned detector with a second hold uses to clear, transfer and evaluate once per tick. That detector is not in the amplifier yet, because its extracted cell does not evaluate at the slow corners (doc/failures/detector_second_hold.md), so the detector in the amplifier today ignores `sample`.
 
 The open rows are the detector offset sigma, the divider error, the detector's held decision at the slow corners (doc/failures/detector_slow_decision.md), the driver's rise and the calibration at slow transistors with fast passives (`doc/crossings.md`). They, and every part not built yet, are listed in `signoff/pending` with their reasons. The code sweeps at six corners are in `doc/code_sweep.md`, the crossings in `doc/crossings.md`, and the blocks in `doc/driver.md`, `doc/switch.md`, `doc/bank.md`, `doc/detector.md` and `doc/detector_layout.md`.
 

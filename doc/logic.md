@@ -1,6 +1,6 @@
 # Calibration logic
 
-`dialtune_cal` sets the bank code by a 5-bit successive-approximation search on the detector's decisions. It runs on the carrier at vlog level (`clk`, period 1.0929 ns) and takes one step per tick of the carrier divided by 16. After reset release it waits 3 ticks for the buffer and the network to settle, then tests bits 4 to 0 on ticks 4 to 8, and raises `done` on tick 9. A decision of 1 means too much shunt capacitance, so the bit under test is cleared. The next lower bit is set on the same tick. In every tick up to `done` the logic also raises `sample` for one carrier cycle, which opens the detector's sampling window.
+`dialtune_cal` sets the bank code by a 5-bit successive-approximation search on the detector's decisions. It runs on the carrier at vlog level (`clk`, period 1.0929 ns) and takes one step per tick of the carrier divided by 16. After reset release it waits 3 ticks for the buffer and the network to settle, then tests bits 4 to 0 on ticks 4 to 8, and raises `done` on tick 9. A decision of 1 means too much shunt capacitance, so the bit under test is cleared. The next lower bit is set on the same tick. In every tick up to `done` the logic also raises `sample` for four carrier cycles, which enables the detector's transfer and evaluation.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -9,7 +9,7 @@
 | decision | in | held detector decision, 1 when the drain was above ground at the sample |
 | code[4:0] | out | bank code, 10000 in reset |
 | done | out | search finished, code frozen until the next reset |
-| sample | out | detector sampling window, high for one carrier cycle in each tick until `done`, 0 in reset |
+| sample | out | detector transfer enable, high for four carrier cycles in each tick until `done`, 0 in reset |
 
 ## Registers
 
@@ -23,15 +23,15 @@ Every register has an asynchronous reset, and all are clocked by `clk`.
 | decision_meta, decision_sync | 2 | 0 | two-flop decision synchroniser |
 | phase | 10 | bit 9 | one-hot: 3 idle ticks, trial bits 4 to 0, a last tick, done (bit 0) |
 | code | 5 | 10000 | bank code |
-| sample | 1 | 0 | high while the divider is at 6, in every tick before `done` |
+| sample | 1 | 0 | high while the divider is at 6 to 9, in every tick before `done` |
 
 The search registers move on the carrier edge that ends a divider count of 15, which is carrier edge 16k after release for tick k. The decision used on tick k is the one that `decision_meta` took on carrier edge 16k - 2. The code during the bit 4 test is therefore settled for 14 carrier cycles before the detector's decision is sampled, against about 5 for the network.
 
 ## Sample window
 
-`sample` rises on carrier edge 16k + 6 after release and falls on edge 16k + 7, for k = 0 to 8. That is the cycle in which the divider holds 6, six edges after the edge of tick k (or after release for k = 0). In the trial ticks and the last tick that edge is the one that moved the code. There are 9 pulses from release to `done`: 3 in the idle ticks, 5 in the trial ticks and 1 in the last tick. The last one falls on edge 135, and `done` rises on edge 144 and blocks the pulse at edge 150 and every later one. In reset `sample` is 0.
+`sample` rises on carrier edge 16k + 6 after release and falls on edge 16k + 10, for k = 0 to 8. Those are the cycles in which the divider holds 6 to 9, from six edges after the edge of tick k (or after release for k = 0). In the trial ticks and the last tick that edge is the one that moved the code. There are 9 pulses from release to `done`: 3 in the idle ticks, 5 in the trial ticks and 1 in the last tick. The last one falls on edge 138, and `done` rises on edge 144 and blocks the pulse at edge 150 and every later one. In reset `sample` is 0.
 
-The detector only enables its window with `sample` and retimes it on its own strobe. It takes `sample` on the next strobe fall, clears its second hold for one carrier cycle, moves the first hold's sample across in the cycle after, and evaluates for the rest of the tick. The sample that decides is therefore taken about 8 carrier cycles after the code moved. Its decision settles several cycles before `decision_meta` takes it on edge 16k + 14 (divider count 14), and tick k + 1 uses it. Because the detector times `sample` against its strobe, no logic is placed between the flop and the output.
+`sample` is made for the redesigned detector with a second hold (doc/failures/detector_second_hold.md), which is not in the amplifier yet. That detector only enables its transfer with `sample` and retimes it on `clk`. It clears its second hold in the first cycle of `sample`, moves the first hold's sample across in the windows of the four cycles after, and evaluates from edge 16k + 11 for the rest of the tick. The samples that decide are therefore taken 7 to 10 carrier cycles after the code moved, and the decision settles about 1 ns after evaluation starts (schematic, typical), well before `decision_meta` takes it on edge 16k + 14 (divider count 14). Because the detector retimes `sample` itself, no logic is placed between the flop and the output. The detector in the amplifier today ignores `sample`.
 
 ## Timing
 
@@ -57,7 +57,7 @@ The self-checking testbench (`tests/logic/dialtune_cal_tb.sv`) drives `decision`
 
 Each case checks that reset acts at once (code 10000, done 0, sample 0), the code sampled in the middle of each of 24 logic cycles against the reference, `done` within 16 ticks of release at the final code, and no move of the code or `done` at any clock edge after `done` while the decision toggles every third cycle. Within 50 ps of the sampling edge either decision is a pass, and outside it the bench requires the one that was settled before the edge.
 
-Each case also checks `sample` at every falling clock edge. It must be high after exactly carrier edge 16k + 6 of each tick k from 0 to 8 and low after every other edge, never high with `done`, and 0 throughout reset. It may move only on a rising clock edge or at reset, and a full search must give exactly 9 pulses.
+Each case also checks `sample` at every falling clock edge. It must be high after exactly carrier edges 16k + 6 to 16k + 9 of each tick k from 0 to 8 and low after every other edge, never high with `done`, and 0 throughout reset. It may move only on a rising clock edge or at reset, and a full search must give exactly 9 pulses.
 
 The reset test (`tests/logic/dialtune_cal_reset_tb.sv`) starts each run with every register unknown and `rst_n` unknown, and releases reset four times with a random decision. Its outputs are the code, `done` and `sample`. A release falls exactly on a rising clock edge, 1 ps to either side of it, or at a seeded point of the cycle. Every output bit that is X or Z at any clock edge after the first release counts. The runner uses seeds 1 to 16 in separate simulations. Note that Icarus resolves an unknown `if` condition to its else branch, so an unreset register whose X only reaches an enable is not seen.
 
@@ -71,27 +71,27 @@ The reset test (`tests/logic/dialtune_cal_reset_tb.sv`) starts each run with eve
 | logic_reset.unknown_outputs | 0 over 64 releases | at most 0 | `python3 tests/logic/run.py reset` |
 | logic_trial_clear fault | caught, 270 failed checks | caught | patch applied to a copy of `rtl` and `tests`, then `python3 tests/logic/run.py bench` |
 | cal_smoke.code_ok | 1 (code 22, done at 166.9 ns with the release at 10 ns) | at least 1 | `signoff sim signoff/dialtune.toml cal_smoke` after `make logic` |
-| cal_smoke.sample_pulses | 9, so sample_ok is 1 (first rise at 16.06 ns, one carrier cycle wide) | 9 | same run |
+| cal_smoke.sample_pulses | 9, so sample_ok is 1 | 9 (row logic_sample_pulses) | same run, with the four-cycle `sample` |
 
-The fault run was not made through `signoff run --only faults`. No row of `signoff/dialtune.toml` judges `cal_smoke.sample_pulses` yet, so only the deck's `sample_ok` compares it with 9.
+The fault run was not made through `signoff run --only faults`. The project row `logic_sample_pulses` holds `cal_smoke.sample_pulses` at 9.
 
 The flow figures come from one run of `python3 flow/logic_flow.py` with LOGIC_FLOW_CORES=2. It runs the stock OpenROAD flow for ihp-sg13g2 to the final report on 2 threads with CORNERS = slow fast, where slow is `sg13g2_stdcell_slow_1p08V_125C` and fast is `sg13g2_stdcell_fast_1p32V_m40C`. The slack is timed on the routed block with OpenRCX parasitics, and `flow/corner_slack.tcl` reports each corner on its own in the same session.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Setup slack | +0.195 ns | +0.737 ns | at least 0 |
-| Hold slack | +0.273 ns | +0.115 ns | at least 0 |
+| Setup slack | +0.064 ns | +0.677 ns | at least 0 |
+| Hold slack | +0.272 ns | +0.115 ns | at least 0 |
 | Detailed routing violations | 0 | | at most 0 |
 | Antenna violations | 0 | | counted with the routing |
 
-The block has 102 cells (32 flip-flops) in 2244 um2, placed in a 115 x 115 um die at 35% utilisation, with no slew, capacitance or fanout violation. The run took 110 s of CPU time and 76 s of wall time.
+Before `sample` was widened to four cycles the block had 102 cells (32 flip-flops) in 2244 um2, placed in a 115 x 115 um die at 35% utilisation, with no slew, capacitance or fanout violation. The figures above are from the rerun with the four-cycle `sample` (`make logic-flow`, 63 s of CPU time), whose cell count was not read.
 
 `flow/corner_slack.tcl` also writes the latest and earliest data arrival at every output at each corner (`6_output_arrival.rpt`). The arrival runs from the clock edge at `clk` through the clock tree and the launching flop to the port, with the SDC's 5% derate. The script prints the latest arrival at the slow corner and the earliest at the fast corner, which bound the window that the detector sees.
 
 | Figure | slow, latest | fast, earliest |
 |---|---|---|
-| sample_c2q_slow_ns, sample_c2q_fast_ns | 0.797 ns | 0.296 ns |
-| code_c2q_slow_ns, code_c2q_fast_ns | 0.858 ns (code[4]) | 0.300 ns (code[1]) |
+| sample_c2q_slow_ns, sample_c2q_fast_ns | 0.808 ns | 0.299 ns |
+| code_c2q_slow_ns, code_c2q_fast_ns | 0.873 ns | 0.305 ns |
 
 On the `sample` path the clock reaches the flop at 0.391 ns (slow) and 0.145 ns (fast), the flop adds 0.285 and 0.106 ns, and the port buffer adds 0.121 and 0.044 ns. The stock flow places a `sg13g2_buf_1` at every output port, and `sample` passes through that buffer alone after its flop.
 
