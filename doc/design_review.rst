@@ -165,7 +165,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - Latch decides every carrier cycle though the logic uses one decision in sixteen (review of the drawn core)
      - Every earlier attempt traded offset for speed inside the 546 ps window, and the divider error comes from the input pair changing state on the tracking hold node.
      - Serious
-     - Partly done. The logic now gives the detector a ``sample`` window once per tick, retimed by the detector on its own clock (doc/logic.md). The redesigned cell with a second hold and a slow lv StrongARM is drawn but fails the slow corners once extracted (doc/failures/detector_redesign_extracted.md).
+     - Partly done. The logic gives the detector a four-cycle ``sample`` once per tick (doc/logic.md). A second-hold detector with an always-on preamplifier and a StrongARM that evaluates once per tick is drawn, DRC clean and LVS matched, but its extracted cell does not evaluate at slow_hot and slow_cold, so it is kept as a patch (doc/failures/detector_second_hold.md).
      - ``logic_bench`` (135 cases with the ``sample`` checks), ``logic_reset``, ``logic_flow`` and ``cal_smoke``. The detector rows stay pending.
    * - One failed measure takes every figure of the amp bench with it (review of the drawn core)
      - With the crossed hold switches the amp post stopped on the sampling-instant measure, so ``turn_on_voltage`` had no value and the fault was not caught.
@@ -180,10 +180,50 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - A passive second hold remembers the previous trial (review of the re-plan)
      - Without a clear, a share of the last trial stays on the second hold, and at fast_cold a +92 mV trial followed by -78 mV reads positive, so the search ends at code 7.
      - Serious
-     - In the redesign held2, holdr2 and the node between the two transfer switches are cleared to vss for most of a carrier cycle before every transfer. A scratch run with the drain stepped by 200 mV across the trip and 20 mV back showed no memory at the four corners (schematic prototype).
-     - Planned: ``detector_polarity`` with those steps. Not made yet in the main line.
+     - In the second-hold detector held2 and holdr2 are cleared to vss for the first carrier cycle of ``sample``, before four transfer cycles. ``detector_polarity`` steps the drain +200 mV to -20 mV and -200 mV to +20 mV, and read 0 and 1 at typical and slow_cold on the first schematic of the cell.
+     - ``detector_polarity`` rows ``detector_memory_after_high`` and ``detector_memory_after_low`` in the patch of doc/failures/detector_second_hold.md. Not in the main line yet.
    * - A logic output cannot place the hold inside the 546 ps hold phase (review of the re-plan)
      - ``clk`` rises 180 to 530 ps after the strobe falls and the kit's flops add 0.13 to 0.43 ns, so a logic output lands anywhere in a 650 ps span.
      - Serious
      - The logic's ``sample`` only enables the detector's window, and the redesigned detector takes it on its own clkin edge. The routed logic gives 0.797 ns (slow) and 0.296 ns (fast) from ``clk`` to ``sample`` (``logic_flow``). Drawn, the redesign's vlog clock was slow enough that the window ran past the strobe's rise at the slow corners.
-     - ``logic_flow`` prints ``sample_c2q_slow_ns`` and ``sample_c2q_fast_ns``. The timing bench of the redesign is not in the main line yet.
+     - ``logic_flow`` prints ``sample_c2q_slow_ns`` and ``sample_c2q_fast_ns`` (0.808 and 0.299 ns now). The second-hold detector retimes ``sample`` on ``clk`` and ``detector_window`` printed about 286 ps of setup and 300 ps of hold at every corner (schematic). Not in the main line yet.
+   * - The redesigned detector was built, drawn and then lost (review at 9446645)
+     - The prototype was kept out of main because it broke locked rows, and nothing of it remained but notes.
+     - Serious
+     - The second-hold detector of this step is kept in the main line as a patch with its netlist, beside its failure note (doc/failures/detector_second_hold.md), and ``git apply`` restores it.
+     - ``git apply --check`` of the patch on this commit. The cell itself is not in the amplifier.
+   * - The drawn vlog clock ran the transfer window past the strobe's rise (review at 9446645)
+     - Extracted, clkin rose 262 ps (typical) and 447 ps (slow_hot) after the strobe fell, and every decision read 1 at the slow corners.
+     - Serious
+     - The window is now made in the vdrv domain as the NOR of the strobe and strobe_early (the driver's replica stage), and the logic's ``sample`` only enables the transfer. A first window from a delayed strobe never opened at slow_hot (doc/failures/detector_window_runt.md).
+     - ``detector_window`` (real buffer, driver and switch): opens 26 to 84 ps after the first hold and closes 47 to 63 ps before it tracks again, schematic at the four corners. Not run on the extracted cell, not in the main line yet.
+   * - The prototype's offset was ten times its input pair's (review at 9446645)
+     - Two mismatch samples at typical read -136 and -208 mV against +87 mV without mismatch.
+     - Serious
+     - Split by device group: a StrongARM straight on the floating second hold bootstrapped held2 by 0.3 to 0.6 V, and the switch group gave 18 mV and the latch group 15 mV of sigma. An always-on preamplifier now keeps the pair's source still, held2 has 48 fF and four transfer windows.
+     - ``detector_offset``, 12 samples at typical on the schematic: 20.9 mV sigma. The 30-sample row on the extracted cell at four corners is not made yet (doc/failures/detector_second_hold.md).
+   * - A replica of the driver does not copy the loaded switch gate over the corners (review at 9446645)
+     - The replica strobe's lead spread over 24 to 41 ps in four attempts.
+     - Serious
+     - This step keeps today's strobe. Two ways stay open for the instant: the replica with its gate loaded like the switch gate, or a hold frozen by a PMOS on the switch gate (architecture, Sampling instant).
+     - ``sample_timing`` stays in ``signoff/pending``. Not made yet.
+   * - The sample pulses are judged inside the deck only (review at 9446645)
+     - No row read ``cal_smoke.sample_pulses``.
+     - Minor
+     - Project row ``logic_sample_pulses`` holds it at 9.
+     - ``cal_smoke``, typical, in every sign-off run.
+   * - A hold frozen on the switch gate, read by today's latch, reads the tap at the top switch's opening (review at 9446645, plan)
+     - The top reads k v0 + (1 - k) v1 with k = a^2/((a + p)(a + q)): 0.63 at best with 48 fF, 0.14 to 0.22 with a bottom switch sized for a 5 ps lag.
+     - Serious
+     - Plan finding, open. The frozen node must be the one read, through a level shift or the second hold.
+     - Not made yet (the instant is not built).
+   * - A bottom PMOS fast enough for the lag carries as much capacitance as the hold capacitor (review at 9446645, plan)
+     - Unless it is lv at minimum length, the drain-to-latch gain falls to a fraction and today's latch gives 125 to 200 mV of offset at the drain.
+     - Serious
+     - Plan finding, open. Its share enters the offset budget of the frozen-hold way.
+     - Not made yet.
+   * - Its bias V_b cannot settle before the search (review at 9446645, plan)
+     - At 5 uA into the 15 pF that the per-edge kick needs, V_b takes microseconds against a 160 ns search.
+     - Serious
+     - Plan finding, open. V_b needs 100 to 250 uA and a few pF.
+     - Not made yet.

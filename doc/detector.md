@@ -98,13 +98,7 @@ The sizes above are the ones to draw. The offset row stays open with its three a
 
 ## Redesign
 
-The present detector samples 7 to 71 ps after turn-on and decides every carrier cycle, so the loop does not find the zero-voltage code (doc/design_review.rst). A redesigned cell was built and drawn, and it is not in the main line yet. It works as follows:
-- The driver makes the strobe from a replica of stages 3 and 4 whose gate turns on a 20 to 30 um copy of the switch device, so the hold opens on the switch's own threshold. A pull-up released by a small inverter on the replica's stage-3 output avoids any fight at the fall.
-- The first hold is unchanged. A second hold (held2, holdr2) is cleared to vss for one carrier cycle and then takes the first hold's charge in a window of three gate delays after the strobe falls.
-- The logic's new `sample` output (doc/logic.md) only enables that window. The detector takes it on clkin, the strobe's fall brought into vlog by a level shifter of two sg13_hv NMOS and a cross-coupled lv PMOS pair.
-- An lv StrongARM with a 6/0.5 um input pair evaluates held2 against holdr2 for the rest of the tick, and the replica divider's top sits on a small reference from vlog, so the trip is placed above zero.
-
-The runs of that cell and why it is not used yet are recorded in doc/failures/strobe_threshold_device.md, detector_gated_hold.md, detector_vlog_clock.md, detector_transfer_order.md, sample_lead_spread.md and detector_redesign_extracted.md.
+The present detector samples 7 to 71 ps after turn-on and decides every carrier cycle, so the loop does not find the zero-voltage code (doc/design_review.rst). A first redesign with a replica strobe and a second hold is recorded in doc/failures/strobe_threshold_device.md, detector_gated_hold.md, detector_vlog_clock.md, detector_transfer_order.md, sample_lead_spread.md and detector_redesign_extracted.md. The second step keeps today's strobe and first hold and decides once per tick: the first hold is moved into a cleared 48 fF second hold through a vdrv-domain window over four carrier cycles, an always-on preamplifier drives a StrongARM that evaluates once, and the logic's four-cycle `sample` enables it through a flop on `clk`. It is drawn, DRC clean and LVS matched, but not in the amplifier, because its extracted cell does not evaluate at the slow corners (doc/failures/detector_second_hold.md, with the patch and netlist, and detector_window_runt.md).
 
 ## Open points
 
