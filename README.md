@@ -57,7 +57,7 @@ The switch, bank and detector are drawn and simulated from their capacitance-onl
 | Model's worst output power, 0.7 to 0.9 V and -40 to 105 C | at least 4 dBm (own row) | 5.89 dBm | 4.31 dBm | | 7.18 dBm (record run) |
 | Model's calibrated code at the corner's own supply and temperature | | 18 | 22 | | 6 (record run) |
 
-The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.08 mW in the choke's series resistance, 2.61 mW in the series branch and 1.76 mW at the drain node (switch, bank and detector), against 5.56 mW into the load. With 8 mismatch samples at typical the drain at turn-on stays within 0.15 of vdd. The amp run at the four corners with these samples took 59 CPU minutes on 8 cores (8.7 minutes), and one amp run at typical takes about 130 s of CPU time. The whole of `.ci/run` took 26.0 minutes and 158 CPU minutes on 8 cores on a clean clone of 6066884 with an empty HOME, verdict SIGNOFF OPEN. Before the model bench and its planted fault were added it took 13.4 minutes and 95 CPU minutes, most of it in the 120 offset runs on the extracted detector.
+The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.08 mW in the choke's series resistance, 2.61 mW in the series branch and 1.76 mW at the drain node (switch, bank and detector), against 5.56 mW into the load. With 8 mismatch samples at typical the drain at turn-on stays within 0.15 of vdd. The amp run at the four corners with these samples took 59 CPU minutes on 8 cores (8.7 minutes), and one amp run at typical takes about 130 s of CPU time. The whole of `.ci/run` took 26.0 minutes and 158 CPU minutes on 8 cores on a clean clone of 6066884 with an empty HOME, verdict SIGNOFF OPEN. On a clean clone of dfebc3a it took 22.9 minutes and 135 CPU minutes, with the same verdict. Before the model bench and its planted fault were added it took 13.4 minutes and 95 CPU minutes, most of it in the 120 offset runs on the extracted detector.
 
 At fast_cold the loop ends at code 0. The detector samples about 70 ps after turn-on there, and the lowest codes sit on the switch's body diode, so the drain at turn-on is still -78 mV and the row is met. The sampling instant spreads over the corners more than the 0 to 10 ps window the plan asked for (`doc/design_review.rst`).
 
