@@ -196,7 +196,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Extracted, clkin rose 262 ps (typical) and 447 ps (slow_hot) after the strobe fell, and every decision read 1 at the slow corners.
      - Serious
      - The window is now made in the vdrv domain as the NOR of the strobe and strobe_early (the driver's replica stage), and the logic's ``sample`` only enables the transfer. A first window from a delayed strobe never opened at slow_hot (doc/failures/detector_window_runt.md).
-     - ``detector_window`` (real buffer, driver and switch): opens 26 to 84 ps after the first hold and closes 47 to 63 ps before it tracks again, schematic at the four corners. Not run on the extracted cell, not in the main line yet.
+     - ``detector_window`` (real buffer, driver and switch): with 4 um NMOS in the NOR it opened 26 to 84 ps after the first hold and closed 4 (fast_cold) to 63 ps before it tracks again, schematic at the four corners. With the kept 8 um NMOS only fast_cold was rerun: 30 and 47 ps. Not run on the extracted cell, not in the main line yet.
    * - The prototype's offset was ten times its input pair's (review at 9446645)
      - Two mismatch samples at typical read -136 and -208 mV against +87 mV without mismatch.
      - Serious

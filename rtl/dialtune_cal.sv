@@ -42,10 +42,10 @@ module dialtune_cal (
         end
 
     // SAMPLE WINDOW
-    // sample is high for four carrier cycles in every tick before done, from a divider count of 6. The detector
-    // clears its second hold in the first of them, moves the first hold across in the four cycles after, one
-    // cycle behind, and then evaluates, so the decision settles about three cycles before decision_meta takes it
-    // at a count of 14. The detector retimes sample on clk itself, so it leaves the flop with no gate after it.
+    // sample is high for four carrier cycles in every tick before done, from a divider count of 6. A detector with
+    // a second hold clears it in the first of them, moves the first hold across in the four cycles after, one
+    // cycle behind, and then evaluates, so its decision settles about three cycles before decision_meta takes it
+    // at a count of 14. Such a detector retimes sample on clk itself, so it leaves the flop with no gate after it.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             sample <= 1'b0;

@@ -7,4 +7,4 @@ Cause: the strobe-low phase is 500 to 530 ps at the slow corners. latchclk fell 
 Attempts:
 - 12/6 um delay stages and a 16 um PMOS stack: the window still peaked at 0.19 V at slow_hot.
 - strobe_early from a 4/2 um inverter on the driver's replica_n, to shorten its lead: the window opened, but closed 190 to 400 ps after the strobe rose.
-- Kept: the window is the NOR of the strobe itself and strobe_early, with 16 um series PMOS and 8 um NMOS. The strobe holds it low until the first hold is open, and strobe_early closes it. It opens 26 to 84 ps after the first hold opens and closes 47 to 63 ps before the first hold tracks again (schematic, `detector_window` at the four corners). The two delay inverters were removed, and their strobe load went to the NOR.
+- Kept: the window is the NOR of the strobe itself and strobe_early, with 16 um series PMOS and 8 um NMOS. The strobe holds it low until the first hold is open, and strobe_early closes it. With 4 um NMOS it opened 26 to 84 ps after the first hold opens and closed 4 ps (fast_cold) to 63 ps before the first hold tracks again (schematic, `detector_window` at the four corners). The 8 um NMOS was rerun at fast_cold only, where it gives 30 and 47 ps. The two delay inverters were removed, and their strobe load went to the NOR.
