@@ -34,7 +34,9 @@ rcode0 held0 code0 1k
 
 xdut rfin rfout vdd vdrv vlog 0 clk decision code4 code3 code2 code1 code0 dialtune
 
-.options method=gear reltol=1e-4
+* A 1 Tohm shunt on every node lets the operating point converge at fast_cold, where gmin and
+* source stepping failed with the 63/23 um buffer. It draws picoamperes.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(rfout) v(vdd) i(vvdd) v(xdut.drain) v(xdut.gate)

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Duty near 45% at the first tick moves the optimum by 4 to 5 steps.
      - Moderate
      - 3 idle ticks, reset released at the end of the ramp.
-     - ``buffer_startup`` (15 ns at typical) and ``calibration_cycles`` (10) at every corner.
+     - ``buffer_startup`` (22 ns at typical, 32 ns at slow_cold) and ``calibration_cycles`` (10) at every corner.
    * - NAND latch after a PMOS-input StrongARM
      - Both outputs reset low, so a NAND latch reads 1 on every tick and the code ends at 0.
      - Moderate
@@ -227,3 +227,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - Serious
      - Plan finding, open. V_b needs 100 to 250 uA and a few pF.
      - Not made yet.
+   * - Conduction duty drifts with mismatch at slow_hot (found here)
+     - 4 of 12 samples ended at codes 0 to 7, down to 1.48 dBm.
+     - Serious
+     - 63/23 um buffer, duty sigma 3.75 to 0.85 points (doc/failures/duty_mismatch_slow_hot.md).
+     - ``pout_mismatch_slow_hot``, ``drain_efficiency_mismatch_slow_hot``, 8 samples.

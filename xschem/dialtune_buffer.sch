@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Cc 1 pF: passes the carrier with 90% of its swing into the inverter input} -200 -200 0 0 0.2 0.2 {}
-T {Rf about 10 kohm: bias settles 12 to 19 ns after the vdrv ramp, loop phase margin 55 deg or more} 200 -200 0 0 0.2 0.2 {}
-T {inverter 33/11 um: self-biases near vdrv/2 and drives the 110 um first driver stage; the 3:1 ratio sets the driver's conduction duty} 0 160 0 0 0.2 0.2 {}
+T {Cc 1.35 pF: passes 95% of the carrier's swing into the 86 um inverter input} -200 -200 0 0 0.2 0.2 {}
+T {Rf about 10 kohm: bias settles 17 to 32 ns after the vdrv ramp, loop phase margin 65 deg or more} 200 -200 0 0 0.2 0.2 {}
+T {inverter 63/23 um: swings rail to rail into the 110 um first driver stage within a half period at slow_hot, so mismatch in the chain no longer moves the conduction duty; the 2.7:1 ratio centres the duty} 0 160 0 0 0.2 0.2 {}
 T {wire estimate: 4 fF on the output} 400 160 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -280 0 0 {name=p2 lab=out}
@@ -14,8 +14,8 @@ C {iopin.sym} -400 -260 0 0 {name=p3 lab=vdrv}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 0 1 0 {name=C1
 model=cap_cmim
-w=26u
-l=26u
+w=30u
+l=30u
 m=1
 spiceprefix=X
 }
@@ -34,28 +34,22 @@ C {lab_pin.sym} 170 -100 0 0 {name=l3 lab=bias}
 C {lab_pin.sym} 230 -100 0 1 {name=l4 lab=out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MP1
 l=0.45u
-w=33u
-ng=2
+w=63u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
-as=12.54p ad=6.27p ps=67.52u pd=33.76u
-ad=4.56p
-ps=24.76u
-pd=24.76u
+as=17.955p ad=11.97p ps=96.78u pd=64.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=MN1
 l=0.45u
-w=11u
-ng=1
+w=23u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=4.18p ad=4.18p ps=22.76u pd=22.76u
-ad=1.9p
-ps=10.76u
-pd=10.76u
+as=8.74p ad=4.37p ps=47.52u pd=23.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} -20 -40 0 0 {name=l5 lab=bias}

@@ -38,26 +38,26 @@ The switch, bank and detector are drawn and simulated from their capacitance-onl
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Output power, calibrated | at least 4 dBm | 7.42 dBm | 4.43 dBm | 5.27 dBm | 10.12 dBm |
-| Second harmonic | at most -22 dBc at typical | -22.8 dBc | -23.1 dBc | -22.8 dBc | -20.7 dBc |
-| Drain efficiency at 0.8 V | at least 35% | 45.9% | 38.3% | 43.6% | 45.7% |
-| Total DC power | at most 40 mW at typical | 37.3 mW | 23.9 mW | 25.8 mW | 56.1 mW |
-| Output power over all DC power (stretch) | at least 30% at typical | 14.8% | 11.6% | 13.1% | 18.3% |
-| Peak drain voltage at 0.9 V | at most 3.6 V | 2.69 V | 2.50 V | 2.70 V | 3.26 V |
-| Drain voltage at turn-on over vdd | at most 0.25 | 0.112 | 0.097 | 0.201 | 0.087 |
+| Output power, calibrated | at least 4 dBm | 7.42 dBm | 4.47 dBm | 5.28 dBm | 10.12 dBm |
+| Second harmonic | at most -22 dBc at typical | -22.8 dBc | -23.2 dBc | -22.8 dBc | -20.6 dBc |
+| Drain efficiency at 0.8 V | at least 35% | 45.8% | 38.6% | 43.5% | 45.7% |
+| Total DC power | at most 40 mW at typical | 37.6 mW | 24.9 mW | 26.2 mW | 56.3 mW |
+| Output power over all DC power (stretch) | at least 30% at typical | 14.7% | 11.3% | 12.9% | 18.3% |
+| Peak drain voltage at 0.9 V | at most 3.6 V | 2.69 V | 2.54 V | 2.70 V | 3.26 V |
+| Drain voltage at turn-on over vdd | at most 0.25 | 0.117 | 0.097 | 0.207 | 0.086 |
 | Calibrated code | | 14 | 15 | 15 | 0 |
 | Logic cycles to the calibrated code | at most 16 | 10 | 10 | 10 | 10 |
-| Conduction duty (driver bench) | 45 to 55% (own row) | 52.3% | 49.3% | 48.6% | 52.7% |
-| Final stage rise, 20 to 80% | at most 150 ps (own row) | 136 ps | 181 ps | 145 ps | 106 ps |
-| Final stage fall, 80 to 20% | at most 150 ps (own row) | 83 ps | 120 ps | 86 ps | 66 ps |
+| Conduction duty (driver bench) | 45 to 55% (own row) | 52.2% | 50.2% | 48.5% | 52.7% |
+| Final stage rise, 20 to 80% | at most 150 ps (own row) | 136 ps | 178 ps | 145 ps | 106 ps |
+| Final stage fall, 80 to 20% | at most 150 ps (own row) | 83 ps | 117 ps | 86 ps | 65 ps |
 | Detector offset sigma, 30 samples | at most 25 mV | 23.1 mV | 42.7 mV | no decision | 31.3 mV |
 | Divider error at the drain, 0.8 V | within 18 mV (own row) | -2.8 mV | -76 mV | -56 mV | 59 mV |
 | Held decision at +20 and -20 mV at the drain | correct (own row) | correct | no value | no value | correct |
-| Model output power against the transistors at the model's code (model bench) | within 0.5 dB at typical and slow_hot | 0.05 dB | 0.21 dB | | 0.04 dB (record run) |
-| Model's worst output power, 0.7 to 0.9 V and -40 to 105 C | at least 4 dBm (own row) | 5.89 dBm | 4.31 dBm | | 7.18 dBm (record run) |
-| Model's calibrated code at the corner's own supply and temperature | | 18 | 22 | | 6 (record run) |
+| Model output power against the transistors at the model's code (model bench) | within 0.5 dB at typical and slow_hot | 0.05 dB | 0.20 dB | | 0.03 dB (record run) |
+| Model's worst output power, 0.7 to 0.9 V and -40 to 105 C | at least 4 dBm (own row) | 5.89 dBm | 4.38 dBm | | 7.17 dBm (record run) |
+| Model's calibrated code at the corner's own supply and temperature | | 18 | 21 | | 6 (record run) |
 
-The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.08 mW in the choke's series resistance, 2.61 mW in the series branch and 1.76 mW at the drain node (switch, bank and detector), against 5.56 mW into the load. With 8 mismatch samples at typical the drain at turn-on stays within 0.15 of vdd. The amp run at the four corners with these samples took 59 CPU minutes on 8 cores (8.7 minutes), and one amp run at typical takes about 130 s of CPU time. The whole of `.ci/run` took 26.0 minutes and 158 CPU minutes on 8 cores on a clean clone of 6066884 with an empty HOME, verdict SIGNOFF OPEN. On a clean clone of dfebc3a it took 22.9 minutes and 135 CPU minutes, with the same verdict. Before the model bench and its planted fault were added it took 13.4 minutes and 95 CPU minutes, most of it in the 120 offset runs on the extracted detector.
+The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.08 mW in the choke's series resistance, 2.62 mW in the series branch and 1.77 mW at the drain node (switch, bank and detector), against 5.56 mW into the load. With 8 mismatch samples at typical the drain at turn-on stays at 0.150 of vdd or less. With 8 samples at slow_hot the loop ends at codes 14 to 17, the output power at 0.7 V stays at 4.37 dBm or more and the drain efficiency at 0.8 V at 38.2% or more (rows pout_mismatch_slow_hot and drain_efficiency_mismatch_slow_hot). The amp bench at the four corners with all these samples took 29 minutes on 8 cores, where a slow_hot run took about 6 minutes with eight running at once. The whole of `.ci/run` took 26.0 minutes and 158 CPU minutes on 8 cores on a clean clone of 6066884 with an empty HOME, verdict SIGNOFF OPEN. On a clean clone of dfebc3a it took 22.9 minutes and 135 CPU minutes, with the same verdict. Before the model bench and its planted fault were added it took 13.4 minutes and 95 CPU minutes, most of it in the 120 offset runs on the extracted detector.
 
 At fast_cold the loop ends at code 0. The detector samples about 70 ps after turn-on there, and the lowest codes sit on the switch's body diode, so the drain at turn-on is still -78 mV and the row is met. The sampling instant spreads over the corners more than the 0 to 10 ps window the plan asked for (`doc/design_review.rst`).
 

@@ -141,8 +141,8 @@ The Python model (doc/model.md) is fitted at each corner from block simulations 
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Output power, model and transistors at the model's code | 7.32, 7.27 dBm | 4.31, 4.10 dBm | 9.90, 9.94 dBm |
-| Worst output power over 0.7 to 0.9 V and -40 to 105 C | 5.89 dBm | 4.31 dBm | 7.18 dBm |
+| Output power, model and transistors at the model's code | 7.31, 7.26 dBm | 4.38, 4.19 dBm | 9.91, 9.93 dBm |
+| Worst output power over 0.7 to 0.9 V and -40 to 105 C | 5.89 dBm | 4.38 dBm | 7.17 dBm |
 | Switch on-resistance at vdrv | 2.03 ohm | 3.34 ohm | 1.31 ohm |
 | Detector trip level at the drain | 34.2 mV | 61.5 mV | -16.6 mV |
 | Detector input-referred noise at the drain | 4.5 mV rms | 4.4 mV rms | 5.6 mV rms |

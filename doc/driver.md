@@ -11,9 +11,22 @@ The driver is a chain of four sg13_hv inverters on vdrv from the buffer output t
 | strobe replica | 80 / 32 | strobe inverters (56 um) |
 | strobe inverters | 40 / 16, 40 / 16 | detector strobe inputs and 7 fF of wire |
 
+## Input buffer and conduction duty
+
+The chain is fed by the self-biased buffer, a 63/23 um sg13_hv inverter with a 10 kohm rhigh feedback resistor and a 1.35 pF coupling capacitor. The buffer's output must reach both rails within a half period at ss, 105 C and 1.8 V. When a node stops short of a rail, the next edge starts from wherever the last swing ended, so a small skew from one stage grows in the stages behind it. With the earlier 33/11 um buffer the output ran as a triangle from 0.19 to 1.66 V at slow_hot, and mismatch spread the conduction duty over 40.5 to 53.2% in 12 samples (driver bench). The larger buffer swings from 0.01 to 1.86 V there, and the same samples stay within 48.7 to 51.1% (doc/failures/duty_mismatch_slow_hot.md). Its 2.7:1 ratio centres the duty at slow_hot.
+
+| Corner | Duty | Rise, 20 to 80% | Fall, 80 to 20% |
+|---|---|---|---|
+| typical | 52.2% | 136 ps | 83 ps |
+| slow_hot | 50.2% | 178 ps | 117 ps |
+| slow_cold | 48.5% | 145 ps | 86 ps |
+| fast_cold | 52.7% | 106 ps | 65 ps |
+
+The figures are from the driver bench (`signoff sim signoff/dialtune.toml driver`, drawn switch, schematic buffer and driver).
+
 ## Where the vdrv power goes
 
-A scratch copy of the driver bench gave each block and each driver stage its own vdrv source (schematic cells, 0.8 V drain, 20 nH choke, code held at the zero-voltage point). It was run once at typical and once at slow_hot, and is not part of CI.
+A scratch copy of the driver bench gave each block and each driver stage its own vdrv source (schematic cells, 0.8 V drain, 20 nH choke, code held at the zero-voltage point). It was run once at typical and once at slow_hot, with the earlier 33/11 um buffer, and is not part of CI. The 63/23 um buffer raises the whole amplifier's DC power at typical by 0.37 mW, to 37.63 mW (amp bench).
 
 | vdrv load | typical, code 17 (mW) | slow_hot, code 19 (mW) |
 |---|---|---|

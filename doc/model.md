@@ -46,25 +46,25 @@ The bench then simulates the amplifier with the extracted core at the model's co
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
-| Code found by the model | 18 | 22 | 6 |
-| Output power, model | 7.32 dBm | 4.31 dBm | 9.90 dBm |
-| Output power, transistors at that code | 7.27 dBm | 4.10 dBm | 9.94 dBm |
-| pout_error_db (specification: at most 0.5 dB at typical and slow_hot) | 0.05 dB | 0.21 dB | 0.04 dB |
-| Drain efficiency, model and transistors | 46.8%, 47.1% | 41.7%, 41.3% | 47.5%, 47.7% |
-| Peak drain voltage, model and transistors | 2.29 V, 2.31 V | 1.83 V, 1.82 V | 2.90 V, 2.98 V |
-| Drain at turn-on, model and transistors | 10.9 mV, 34.3 mV | 57.7 mV, 92.2 mV | -22.5 mV, -88.3 mV |
-| Worst output power over 0.7 to 0.9 V and -40 to 105 C | 5.89 dBm (0.7 V, 105 C) | 4.31 dBm (0.7 V, 105 C) | 7.18 dBm (0.7 V, 105 C) |
+| Code found by the model | 18 | 21 | 6 |
+| Output power, model | 7.31 dBm | 4.38 dBm | 9.91 dBm |
+| Output power, transistors at that code | 7.26 dBm | 4.19 dBm | 9.93 dBm |
+| pout_error_db (specification: at most 0.5 dB at typical and slow_hot) | 0.05 dB | 0.20 dB | 0.03 dB |
+| Drain efficiency, model and transistors | 46.8%, 47.1% | 41.6%, 41.2% | 47.5%, 47.8% |
+| Peak drain voltage, model and transistors | 2.29 V, 2.30 V | 1.86 V, 1.85 V | 2.90 V, 2.97 V |
+| Drain at turn-on, model and transistors | 5.0 mV, 29.9 mV | 41.9 mV, 83.9 mV | -24.0 mV, -86.4 mV |
+| Worst output power over 0.7 to 0.9 V and -40 to 105 C | 5.89 dBm (0.7 V, 105 C) | 4.38 dBm (0.7 V, 105 C) | 7.17 dBm (0.7 V, 105 C) |
 | Ron at vdrv | 2.03 ohm | 3.34 ohm | 1.31 ohm |
 | Coss at 0 V and at 2 vdd | 0.77, 0.68 pF | 0.78, 0.69 pF | 0.76, 0.66 pF |
 | Bank at code 0 and code 31 | 0.67, 2.09 pF | 0.71, 2.29 pF | 0.65, 1.89 pF |
-| Gate rise and fall, 20 to 80% | 135, 83 ps | 180, 121 ps | 106, 65 ps |
+| Gate rise and fall, 20 to 80% | 135, 83 ps | 177, 117 ps | 106, 65 ps |
 | Detector trip and noise at the drain | 34.2 mV, 4.5 mV rms | 61.5 mV, 4.4 mV rms | -16.6 mV, 5.6 mV rms |
 
-The sign-off grid (three temperatures) takes about 200 s of ngspice CPU time at typical and 10 s in the model. The record grid (eight temperatures) takes 414 s and 71 s.
+The sign-off grid (three temperatures) took 288 s of ngspice CPU time at typical and 20 s in the model, with the slow_hot run beside it. The record grid (eight temperatures) took 881 s and 182 s, with the other two record runs and the crossings running at the same time.
 
-The model's drain at turn-on is 25 to 36 mV below the transistors' at the same code at typical and slow_hot. At fast_cold the drain is below ground at turn-on, where the transistors' body diode conducts and the model, which holds Coss at its 0 V value below ground and has no diode, does not follow them.
+The model's drain at turn-on is 25 to 42 mV below the transistors' at the same code at typical and slow_hot. At fast_cold the drain is below ground at turn-on, where the transistors' body diode conducts and the model, which holds Coss at its 0 V value below ground and has no diode, does not follow them.
 
-The model's code is not the code that the transistor loop reaches. The amp bench's loop ends at code 14 at typical and 15 at slow_hot (sign-off run), four and seven codes below the model's, and at code 0 at fast_cold, six codes below the model's. A version of the driver deck that carried the detector placed the effective sample 21, 30 and 60 ps after turn-on at typical, slow_hot and fast_cold (doc/failures/model_driver_detector.md). Deciding on the model's drain at that instant moved its code up, to 20 at typical, not down, because the switch has already pulled the drain down, so the sampling instant does not explain the gap, and the search keeps to the drain at turn-on. The model's calibrated code and its records against temperature therefore show how the code moves, not the code itself. Output power at a given code agrees within 0.22 dB.
+The model's code is not the code that the transistor loop reaches. The amp bench's loop ends at code 14 at typical and 15 at slow_hot (sign-off run), four and six codes below the model's, and at code 0 at fast_cold, six codes below the model's. A version of the driver deck that carried the detector placed the effective sample 21, 30 and 60 ps after turn-on at typical, slow_hot and fast_cold (doc/failures/model_driver_detector.md). Deciding on the model's drain at that instant moved its code up, to 20 at typical, not down, because the switch has already pulled the drain down, so the sampling instant does not explain the gap, and the search keeps to the drain at turn-on. The model's calibrated code and its records against temperature therefore show how the code moves, not the code itself. Output power at a given code agrees within 0.20 dB.
 
 The project row `model_worst_pout` holds the worst output power over the grid to at least 4 dBm at typical and slow_hot. It guards against a switch or bank that has lost part of its devices. The planted fault `tests/faults/switch_half_fingers.patch` leaves the Via2 rows off half of the switch's drain strips. With it, `signoff sim signoff/dialtune.toml model` on a patched copy gives Ron 6.69 ohm and a worst output power of 3.34 dBm at slow_hot, so the row fails there, while typical keeps 4.93 dBm.
 
