@@ -22,7 +22,7 @@ The buffer, driver, switch, bank and detector are xschem schematics in `xschem/`
 
 | Port | Direction | Supply | Function |
 |---|---|---|---|
-| rfin | in | vdrv | carrier, 0 to 1.2 V through 50 ohm |
+| rfin | in | vdrv | carrier, 0 to 1.2 V through 50 ohm, from before the supplies rise until after they fall |
 | rfout | out | | 50 ohm load |
 | vdd | supply | 0.7 to 0.9 V | drain supply through the choke |
 | vdrv | supply | 1.8 to 2.2 V | buffer, driver, strobe and bank gates |

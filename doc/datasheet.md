@@ -24,7 +24,7 @@ The analog core (`dialtune` in `spice/dialtune.spice`) and the calibration logic
 
 | Core pin | Direction | Supply | Function |
 |---|---|---|---|
-| rfin | in | vdrv | carrier, 0 to 1.2 V through 50 ohm |
+| rfin | in | vdrv | carrier, 0 to 1.2 V through 50 ohm, from before the supplies rise until after they fall |
 | rfout | out | | 50 ohm load |
 | vdd | supply | 0.7 to 0.9 V | drain supply through the choke |
 | vdrv | supply | 1.8 to 2.2 V | buffer, driver, strobe, bank gates and hold switches |
@@ -52,6 +52,8 @@ The analog core (`dialtune` in `spice/dialtune.spice`) and the calibration logic
 | Logic supply vlog | 1.08 V | 1.2 V | 1.32 V |
 | Temperature | -40 C | 27 C | 105 C |
 | Load | | 50 ohm | |
+
+The carrier must be at rfin before the supplies rise and must stay until they have fallen. With the supplies up and no carrier, the driver can hold the switch on, so vdd draws tens of milliamperes through the choke and the next carrier edge drives the drain far above 3.6 V.
 
 The sign-off corners are typical (tt, 27 C, vdd 0.8 V, vdrv 2.0 V, vlog 1.2 V), slow_hot (ss, 105 C, 0.7 V, 1.8 V, 1.08 V, wcs passives), slow_cold (ss, -40 C, 0.7 V, 1.8 V, 1.08 V, wcs passives) and fast_cold (ff, -40 C, 0.9 V, 2.2 V, 1.32 V, bcs passives).
 
@@ -111,7 +113,9 @@ The logic counts the carrier (at vlog level on `clk`) and takes one step every 1
 
 On each tick the search uses the decision that the synchroniser took two carrier cycles before it, so each code has settled for 14 carrier cycles when it is judged. A decision of 1 means the drain was above the trip at the sample (too much shunt capacitance), and the bit under test is cleared. Every drain supply, temperature and process gets its own code, and the amplifier must be reset after a large change of supply or temperature to find it again.
 
-The detector samples on every carrier cycle through a track-and-hold opened by the strobe, a replica of the driver's third stage, so its sampling instant follows the driver over the corners. The sign-off run reports the drain at turn-on over vdd (`von_ratio`) and the number of logic cycles from release to `done` (`cal_cycles`) at every corner.
+The detector samples on every carrier cycle through a track-and-hold opened by the strobe, a replica of the driver's third stage, so its sampling instant follows the driver over the corners. The sign-off run reports the drain at turn-on over vdd (`von_ratio`) and the number of logic cycles from release to `done` (`cal_cycles`) at every corner. The drain is read at the gate's rising crossing of the switch's threshold (100 nA per square at 0.1 V drain).
+
+The drain exceeds 3.6 V in the first ticks after a 10 ns supply ramp, before the code is calibrated. The peak drain-source figure holds from the calibrated code on.
 
 ## Curves
 
