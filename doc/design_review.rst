@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - No zero crossing with slow transistors and fast passives (found here)
      - ss, 105 C, 0.7 V with bcs resistors and capacitors: the drain at turn-on stays above 329 mV at every code, so the loop cannot reach zero voltage.
      - Serious
-     - Open. Scratch runs point at the series capacitor at bcs (a larger Cs brings a crossing back) and at the buffer's rhigh at bcs, which moves the conduction duty from 49% to 45%.
+     - Open. Scratch runs point at the series capacitor at bcs (a larger Cs brings a crossing back). With the 63/23 um buffer the duty there is 51.8% instead of 47.8%, and the drain at turn-on is still 0.34 of vdd at code 0.
      - Code sweep at ``slow_bcs`` (doc/code_sweep.md, doc/crossings.md). Open in ``signoff/pending``.
    * - Drawn detector unbalanced and decompensated (found here)
      - The first drawing read 1 at both signs at every corner, because held and holdr saw different wiring, and its taps carried 23 fF each to vss, so the divider read +69 mV at the drain at typical.

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Cc 1.35 pF: passes 95% of the carrier's swing into the 86 um inverter input} -200 -200 0 0 0.2 0.2 {}
 T {Rf about 10 kohm: bias settles 17 to 32 ns after the vdrv ramp, loop phase margin 65 deg or more} 200 -200 0 0 0.2 0.2 {}
-T {inverter 63/23 um: swings rail to rail into the 110 um first driver stage within a half period at slow_hot, so mismatch in the chain no longer moves the conduction duty; the 2.7:1 ratio centres the duty} 0 160 0 0 0.2 0.2 {}
+T {inverter 63/23 um: swings rail to rail into the 110 um first driver stage within a half period at slow_hot, so mismatch spreads the conduction duty over 2.4 points at slow_hot instead of 12.7 (12 samples); the 2.7:1 ratio centres the duty} 0 160 0 0 0.2 0.2 {}
 T {wire estimate: 4 fF on the output} 400 160 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -280 0 0 {name=p2 lab=out}

@@ -10,19 +10,19 @@ The crossings are corners that the locked set does not hold: fast and hot at low
 | split_slow_cold | ss | -40 C | 0.7 V | 2.2 V | 1.08 V | wcs |
 | split_fast_hot | ff | 105 C | 0.9 V | 1.8 V | 1.32 V | bcs |
 
-The runs below used the drawn switch and bank (capacitance-only extraction) with the buffer, driver and detector as schematics. All five took 2,380 s of CPU time together (user time of `make crossings`, one ngspice thread a run).
+The runs below used the drawn switch, bank and detector (capacitance-only extraction) with the 63/23 um buffer and the driver as schematics. All five took 124 CPU minutes together and 35 minutes on 8 cores (`make crossings`, four runs at once, one ngspice thread a run, with model runs beside it for the first half).
 
 ## Amplifier
 
-Amp bench at the crossing's own drain supply.
+Amp bench at the crossing's own drain supply, with the drain efficiency at 0.8 V.
 
 | Crossing | Pout | Drain efficiency at 0.8 V | Turn-on voltage over vdd | Code | Total DC power | H2 | Conduction duty |
 |---|---|---|---|---|---|---|---|
-| fast_hot_low | 6.65 dBm | 39.5% | 0.021 | 0 | 32.2 mW | -20.6 dBc | 55.1% |
-| slow_bcs | 3.62 dBm | 29.7% | 0.704 | 0 | 23.3 mW | -17.2 dBc | 47.8% |
-| fast_wcs | 7.67 dBm | met | 0.085 | 16 | 46.3 mW | -23.0 dBc | 52.3% |
-| split_slow_cold | 5.42 dBm | met | 0.103 | 15 | 37.2 mW | -22.9 dBc | 51.8% |
-| split_fast_hot | 8.73 dBm | met | 0.004 | 0 | 39.7 mW | -20.5 dBc | 55.3% |
+| fast_hot_low | 6.57 dBm | 39.2% | 0.017 | 0 | 32.4 mW | -20.6 dBc | 54.5% |
+| slow_bcs | 5.21 dBm | 34.4% | 0.337 | 0 | 26.9 mW | -19.5 dBc | 51.8% |
+| fast_wcs | 7.67 dBm | 47.9% | 0.077 | 16 | 46.4 mW | -23.0 dBc | 52.3% |
+| split_slow_cold | 5.42 dBm | 46.7% | 0.110 | 15 | 37.5 mW | -22.9 dBc | 51.5% |
+| split_fast_hot | 8.63 dBm | 39.2% | 0.034 | 0 | 39.8 mW | -20.4 dBc | 54.8% |
 
 The locked limits on H2 and DC power apply at typical only, so their figures here are for information. The calibration takes 10 logic cycles at every crossing.
 
@@ -30,16 +30,17 @@ The locked limits on H2 and DC power apply at typical only, so their figures her
 
 | Crossing | Buffer phase margin | Buffer settling | Driver duty | Rise / fall | Switch Ron | Bank step 15 to 16 | Held decision at +-20 mV | Decision setup / hold | Sampling delay, vlog shift |
 |---|---|---|---|---|---|---|---|---|---|
-| fast_hot_low | 71.7 deg | 7.7 ns | 54.4% | 163 / 103 ps | 2.81 ohm | 47.9 fF | 1 / 0 | 754 / 275 ps | -32.6 ps, -0.3 ps |
-| slow_bcs | 74.0 deg | 6.6 ns | 46.4% | 199 / 126 ps | 3.39 ohm | 46.1 fF | 1 / 0 | 646 / 348 ps | -59.4 ps, -1.6 ps |
-| fast_wcs | 67.8 deg | 25.1 ns | 52.4% | 104 / 65 ps | 1.33 ohm | 62.1 fF | 1 / 0 | 865 / 180 ps | -20.6 ps, -0.3 ps |
-| split_slow_cold | 66.2 deg | 21.9 ns | 51.8% | 122 / 72 ps | 1.53 ohm | 60.9 fF | 1 / 0 | 730 / 251 ps | -32.5 ps, -1.1 ps |
-| split_fast_hot | 71.7 deg | 7.7 ns | 54.4% | 161 / 104 ps | 2.81 ohm | 47.9 fF | 1 / 0 | 796 / 252 ps | -31.4 ps, -1.4 ps |
+| fast_hot_low | 70.5 deg | 12.0 ns | 53.8% | 163 / 103 ps | 2.81 ohm | 47.9 fF | 1 / 0 | 681 / 302 ps | -39.6 ps, -2.4 ps |
+| slow_bcs | 73.1 deg | 10.9 ns | 50.8% | 183 / 117 ps | 3.39 ohm | 46.1 fF | 0 / 0 | no value | -75.6 ps, -17.6 ps |
+| fast_wcs | 61.0 deg | 36.1 ns | 52.9% | 105 / 66 ps | 1.33 ohm | 62.1 fF | 1 / 0 | 799 / 199 ps | -19.4 ps, -1.4 ps |
+| split_slow_cold | 64.5 deg | 35.0 ns | 52.2% | 122 / 72 ps | 1.53 ohm | 60.9 fF | 0 / 0 | no value | -72.0 ps, -42.1 ps |
+| split_fast_hot | 70.5 deg | 12.0 ns | 53.8% | 161 / 104 ps | 2.81 ohm | 47.9 fF | 1 / 0 | -4,683 / 420 ps | -37.3 ps, -2.4 ps |
 
-The bank's level shifters switch at both split crossings (the step is measured through them), and the detector's polarity, timing and vlog shift hold at both.
+The bank's level shifters switch at both split crossings (the step is measured through them). The detector's rows at the crossings are those of the drawn cell, which the earlier crossing runs did not have.
 
 ## Failures
 
-- **slow_bcs does not calibrate.** With slow transistors and fast passives the drain at turn-on stays above zero at every code (code sweep, 318 s of CPU, doc/code_sweep.md), so the loop rails to code 0 with the drain at 0.49 V at turn-on, and output power (3.62 dBm), drain efficiency (29.7%) and the turn-on voltage miss their rows. Two effects add up in scratch runs of the driver bench: the series capacitor at bcs leaves the series branch too capacitive for a crossing (a larger Cs brings it back, with a U-shaped curve), and the buffer's rhigh at bcs moves the conduction duty from 49% to 45%. It is not mended and stands in `signoff/pending` as `crossing_slow_bcs`.
-- **The loop rails to code 0 at the fast and hot crossings.** At fast_hot_low and split_fast_hot the zero crossing of the code sweep lies at codes 3 to 5, and the detector samples late there, so the loop goes to code 0. The drain at turn-on is within 2% of vdd there, so the rows are met. This is part of the open `sample_timing` item.
-- The driver's rise misses the project's 150 ps at fast_hot_low, slow_bcs and split_fast_hot, as at slow_hot (open, `dialtune:spec:driver_rise`).
+- **slow_bcs does not calibrate.** With slow transistors and fast passives the drain at turn-on stayed above zero at every code in the code sweep with the 33/11 um buffer (318 s of CPU, doc/code_sweep.md), so the loop rails to code 0. With the 63/23 um buffer the conduction duty there is 51.8% instead of 47.8%, and the output power rose from 3.62 to 5.21 dBm, but the drain at turn-on is still 0.34 of vdd at code 0 and the drain efficiency at 0.8 V is 34.4%, so the turn-on and efficiency rows are missed. The code sweep was not rerun with the new buffer. In earlier scratch runs of the driver bench the series capacitor at bcs left the series branch too capacitive for a crossing (a larger Cs brings it back, with a U-shaped curve). It is not mended and stands in `signoff/pending` as `crossing_slow_bcs`.
+- **The drawn detector takes no decision at slow_bcs and split_slow_cold**, as at slow_hot and slow_cold (doc/failures/detector_slow_decision.md): both held levels read 0. At split_fast_hot the held levels are right, but the first fall of `decision` that the bench finds after the strobe fall following the step lies 6.0 ns later, so the setup figure reads -4,683 ps. Neither waveform was examined. Both stand in `signoff/pending` as `crossing_detector_decisions`.
+- **The loop rails to code 0 at the fast and hot crossings.** At fast_hot_low and split_fast_hot the zero crossing of the code sweep lies at codes 3 to 5, and the detector samples late there, so the loop goes to code 0. The drain at turn-on is within 3.5% of vdd there, so the rows are met. This is part of the open `sample_timing` item.
+- The driver's rise misses the project's 150 ps at fast_hot_low, slow_bcs and split_fast_hot (161 to 183 ps), as at slow_hot (open, `dialtune:spec:driver_rise`).
