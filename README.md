@@ -57,7 +57,7 @@ The switch, bank and detector are drawn and simulated from their capacitance-onl
 | Model's worst output power, 0.7 to 0.9 V and -40 to 105 C | at least 4 dBm (own row) | 5.89 dBm | 4.38 dBm | | 7.17 dBm (record run) |
 | Model's calibrated code at the corner's own supply and temperature | | 18 | 21 | | 6 (record run) |
 
-The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.08 mW in the choke's series resistance, 2.62 mW in the series branch and 1.77 mW at the drain node (switch, bank and detector), against 5.56 mW into the load. With 8 mismatch samples at typical the drain at turn-on stays at 0.150 of vdd or less. With 8 samples at slow_hot the loop ends at codes 14 to 17, the output power at 0.7 V stays at 4.37 dBm or more and the drain efficiency at 0.8 V at 38.2% or more (rows pout_mismatch_slow_hot and drain_efficiency_mismatch_slow_hot). The amp bench at the four corners with all these samples took 29 minutes on 8 cores, where a slow_hot run took about 6 minutes with eight running at once. The whole of `.ci/run` took 26.0 minutes and 158 CPU minutes on 8 cores on a clean clone of 6066884 with an empty HOME, verdict SIGNOFF OPEN. On a clean clone of dfebc3a it took 22.9 minutes and 135 CPU minutes, with the same verdict. Before the model bench and its planted fault were added it took 13.4 minutes and 95 CPU minutes, most of it in the 120 offset runs on the extracted detector.
+The second harmonic and the DC power are limits at typical only. The drain splits its loss as follows at typical and 0.8 V: 2.08 mW in the choke's series resistance, 2.62 mW in the series branch and 1.77 mW at the drain node (switch, bank and detector), against 5.56 mW into the load. With 8 mismatch samples at typical the drain at turn-on stays at 0.150 of vdd or less. With 8 samples at slow_hot the loop ends at codes 14 to 17, the output power at 0.7 V stays at 4.37 dBm or more and the drain efficiency at 0.8 V at 38.2% or more (rows pout_mismatch_slow_hot and drain_efficiency_mismatch_slow_hot). The amp bench at the four corners with all these samples took 29 minutes on 8 cores, where a slow_hot run took about 6 minutes with eight running at once. The whole of `.ci/run` took 26.0 minutes and 158 CPU minutes on 8 cores on a clean clone of 6066884 with an empty HOME, verdict SIGNOFF OPEN. On a clean clone of dfebc3a it took 22.9 minutes and 135 CPU minutes, with the same verdict, and on a clean clone of 8db3abd 73.5 minutes and 496 CPU minutes, with the same verdicts and no FAIL. The 16 amp runs of the slow_hot mismatch rows take about 90 of those CPU minutes. Most of the rest of the rise came from the machine: one amp run at typical took 298 s alone on it with the earlier buffer, against the 130 s recorded before, and 9 to 13 minutes under the load of the whole run. Before the model bench and its planted fault were added it took 13.4 minutes and 95 CPU minutes, most of it in the 120 offset runs on the extracted detector.
 
 At fast_cold the loop ends at code 0. The detector samples about 70 ps after turn-on there, and the lowest codes sit on the switch's body diode, so the drain at turn-on is still -78 mV and the row is met. The sampling instant spreads over the corners more than the 0 to 10 ps window the plan asked for (`doc/design_review.rst`).
 

@@ -2,7 +2,7 @@
 
 `make sweep CORNER=name` holds the bank code at each of the 32 values with the logic removed, ramps the rails in 2 ns, runs the whole amplifier for 30 ns, and takes the drain voltage at the instant the switch gate crosses the switch threshold, averaged over the last 8 carrier cycles. It runs `signoff sim benches/crossings.toml code_sweep`, so it takes any locked corner and the crossing corners of `benches/crossings.toml`. Each corner uses its own drain supply.
 
-The runs below were made with the drawn switch and bank (capacitance-only extraction), the buffer, driver and detector as schematics, the 20 nH choke and the bank's 9 um fixed capacitor. CPU time is the user time of one `make sweep`, one ngspice thread.
+The runs below were made with the drawn switch and bank (capacitance-only extraction), the buffer, driver and detector as schematics, the 20 nH choke and the bank's 9 um fixed capacitor. They used the earlier 33/11 um buffer and have not been rerun with the 63/23 um buffer. CPU time is the user time of one `make sweep`, one ngspice thread.
 
 | | typical | slow_hot | slow_cold | fast_cold | fast_hot_low | split_fast_hot |
 |---|---|---|---|---|---|---|
